@@ -1,0 +1,156 @@
+ota loop gain of the gate line, replica and LNA
+* ----------------------------------------------------------------------------
+* ota.sp  gate-line loop stability at three VDSENSE levels
+* ----------------------------------------------------------------------------
+
+.include ../ip/seabias_ota.sp
+
+.param vcas = 1.25
+
+* ----------------------------------------------------------------------------
+* Supplies and bias
+* ----------------------------------------------------------------------------
+
+VDDA  VDDA  0 {vdd}
+VPD   PD    0 0
+IBOTA IBOTA 0 5u
+
+* Mirror output: I_REP from its own supply so that VDDA carries the OTA
+* alone. 0.5 Mohm is the cascode's output resistance and 150 fF the drain
+* capacitance of its six units.
+VREP  REPSUP 0 {vdd}
+IREP  REPSUP IREP 120u
+RREP  REPSUP IREP 500k
+CREP  IREP   0    150f
+
+XOTA VDDA 0 PD IBOTA IREP SENSE VDSENSE VG seabias_ota
+
+* ----------------------------------------------------------------------------
+* Loop break at the first stage's input
+* ----------------------------------------------------------------------------
+
+* The LNA drain returns to the other input through VDSENSE. On its own that
+* path is positive feedback with a DC gain near 27, so breaking SENSE alone
+* leaves an unstable remainder. VDSENSE is broken too and held at AC ground,
+* and the return is taken as the difference of both inputs.
+LBRK IREP   SENSE   1e6
+CINJ INJ    SENSE   1
+VINJ INJ    0       dc 0 ac 1
+LBRS SENRET VDSENSE 1e6
+CGND VDSENSE 0      1
+
+* ----------------------------------------------------------------------------
+* Gate line and LNA
+* ----------------------------------------------------------------------------
+
+XCVG VG 0       sky130_fd_pr__cap_mim_m3_1 w=70.6 l=70.6
+XRCH VG LNAGATE 0 sky130_fd_pr__res_high_po w=0.69 l=9.5
+
+* N = 16 M = 32 fingers in one instance, as this bench runs without mismatch.
+* A cascode eight times wider puts the LNA drain near 0.5 V at tt.
+XLNA LNADRAIN LNAGATE 0 0 sky130_fd_pr__nfet_01v8 w=0.78 l=0.15 ad=0.2262 as=0.2262 pd=2.14 ps=2.14 m=32
+XCAS LNACAS VCAS LNADRAIN 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=32
+VCAS VCAS 0 {vcas}
+VLNA LNASUP 0 {vdd}
+RLNA LNASUP LNACAS 10
+XRSN LNADRAIN SENRET 0 sky130_fd_pr__res_high_po w=0.35 l=49.29
+
+.save v(VDDA) v(IREP) v(SENSE) v(SENRET) v(VDSENSE) v(VG) i(VDDA) i(VLNA)
+
+* ----------------------------------------------------------------------------
+* Loop gain at the LNA's own VDSENSE, then at both ends of its range
+* ----------------------------------------------------------------------------
+
+.control
+set num_threads=1
+
+* LNA as it is
+op
+let vdsense_v = v(vdsense)
+let vg_v = v(vg)
+let lna_current_ma = -i(vlna) * 1e3
+let replica_offset_mv = (v(irep) - v(vdsense)) * 1e3
+let ota_supply_ua = -i(vdda) * 1e6
+let replica_ua = 120 + (v(vdda) - v(irep)) / 500e3 * 1e6
+let lna_tracking_pct = (lna_current_ma * 1e3 / (16 * replica_ua) - 1) * 100
+print vdsense_v vg_v lna_current_ma lna_tracking_pct replica_offset_mv ota_supply_ua
+
+* A loop gain that is negative at DC starts near -180 deg, and so reads as a
+* negative margin rather than a good one.
+ac dec 50 10 1e9
+let loop = -(v(irep) - v(senret)) / v(sense)
+let gain_db = db(loop)
+let phase_deg = 180 / pi * cph(loop)
+let phase_deg = phase_deg - 360 * (phase_deg[0] gt 90)
+let dc_gain_db = gain_db[0]
+let dc_phase_deg = phase_deg[0]
+print dc_gain_db dc_phase_deg
+meas ac ugf_nominal when gain_db=0 fall=1
+meas ac phase_nominal find phase_deg at=$&ugf_nominal
+let phase_margin_deg = 180 + phase_nominal
+let ugf_mhz = ugf_nominal / 1e6
+print phase_margin_deg ugf_mhz
+
+* low end of VDSENSE
+* The cascode gate is stepped three times to bring VDSENSE to each end, since
+* the LNA drain follows the cascode gate almost one for one.
+set cascode = 1.25
+set target = 0.3
+repeat 3
+  op
+  let stepped = $cascode + $target - v(vdsense)
+  set cascode = "$&stepped"
+  alterparam vcas = $cascode
+  reset
+end
+op
+let vdsense_v = v(vdsense)
+let replica_offset_mv = (v(irep) - v(vdsense)) * 1e3
+print vdsense_v replica_offset_mv
+
+ac dec 50 10 1e9
+let loop = -(v(irep) - v(senret)) / v(sense)
+let gain_db = db(loop)
+let phase_deg = 180 / pi * cph(loop)
+let phase_deg = phase_deg - 360 * (phase_deg[0] gt 90)
+let dc_gain_db = gain_db[0]
+let dc_phase_deg = phase_deg[0]
+print dc_gain_db dc_phase_deg
+meas ac ugf_low when gain_db=0 fall=1
+meas ac phase_low find phase_deg at=$&ugf_low
+let phase_margin_deg = 180 + phase_low
+let ugf_mhz = ugf_low / 1e6
+print phase_margin_deg ugf_mhz
+
+* high end of VDSENSE
+op
+let top = v(vdda) - 0.95
+set target = "$&top"
+repeat 3
+  op
+  let stepped = $cascode + $target - v(vdsense)
+  set cascode = "$&stepped"
+  alterparam vcas = $cascode
+  reset
+end
+op
+let vdsense_v = v(vdsense)
+let replica_offset_mv = (v(irep) - v(vdsense)) * 1e3
+print vdsense_v replica_offset_mv
+
+ac dec 50 10 1e9
+let loop = -(v(irep) - v(senret)) / v(sense)
+let gain_db = db(loop)
+let phase_deg = 180 / pi * cph(loop)
+let phase_deg = phase_deg - 360 * (phase_deg[0] gt 90)
+let dc_gain_db = gain_db[0]
+let dc_phase_deg = phase_deg[0]
+print dc_gain_db dc_phase_deg
+meas ac ugf_high when gain_db=0 fall=1
+meas ac phase_high find phase_deg at=$&ugf_high
+let phase_margin_deg = 180 + phase_high
+let ugf_mhz = ugf_high / 1e6
+print phase_margin_deg ugf_mhz
+.endc
+
+.end

@@ -1,0 +1,154 @@
+# ----------------------------------------------------------------------------
+# post.py  figures of the transient benches from their records
+# ----------------------------------------------------------------------------
+
+import os
+import sys
+from pathlib import Path
+
+from measure import (MeasureError, code_of, count_cycles, error_pct, first_crossing, read_wrdata, settle_time,
+                     window_mean, worst_error_pct)
+
+# ----------------------------------------------------------------------------
+# Targets
+# ----------------------------------------------------------------------------
+
+RCAL_OHM = 25e3
+ICAL_TARGET = 0.5 / RCAL_OHM
+IOUT_TARGET = 20e-6
+
+# The LNA runs at the density of minimum NFmin: N fingers of W_f at J_opt.
+# W_f, N and J_opt come from the density bench at tt (schematic).
+LNA_FINGERS = 32
+FINGER_WIDTH_UM = 0.78
+J_OPT_UA_PER_UM = 76.16
+LNA_TARGET = LNA_FINGERS * FINGER_WIDTH_UM * J_OPT_UA_PER_UM * 1e-6
+
+OUTPUTS = ["i(vio1)", "i(vio2)", "i(vio3)", "i(vio4)"]
+BITS = ["v(xdut.b0)", "v(xdut.b1)", "v(xdut.b2)", "v(xdut.b3)", "v(xdut.b4)", "v(xdut.b5)"]
+SETTLED_SPAN = 2e-6
+
+
+def show(name, value):
+    print(f"{name} = {value:.6g}")
+
+
+def bias_values(time, record, start, stop):
+    values = {name: window_mean(time, record[name], start, stop) for name in OUTPUTS}
+    values["i(viln)"] = window_mean(time, record["i(viln)"], start, stop)
+    return values
+
+
+def bias_targets():
+    return {**{name: IOUT_TARGET for name in OUTPUTS}, "i(viln)": LNA_TARGET}
+
+
+def code_at(time, record, moment, vdd):
+    return code_of([float(record[name][time.searchsorted(moment)]) for name in BITS], vdd)
+
+
+# ----------------------------------------------------------------------------
+# Benches
+# ----------------------------------------------------------------------------
+
+CALIBRATION_NAMES = ["v(clk)", "v(rst_n)", "v(done)", "v(sat)", "v(ical)", *OUTPUTS, "i(viln)", *BITS]
+
+
+def calibration(path, vdd):
+    """Figures of one cold boot: cycles to DONE, the code, and the settled outputs."""
+    time, record = read_wrdata(path, CALIBRATION_NAMES)
+    cycles = count_cycles(time, record["v(clk)"], record["v(rst_n)"], record["v(done)"], vdd)
+    done = first_crossing(time, record["v(done)"], vdd / 2)
+    start, stop = time[-1] - SETTLED_SPAN, time[-1]
+    if start < done:
+        raise MeasureError(f"DONE rose at {done * 1e6:.2f} us, too late for a settled window before the end")
+    ical = window_mean(time, record["v(ical)"], start, stop) / RCAL_OHM
+    values = bias_values(time, record, start, stop)
+    worst, name = worst_error_pct(values, bias_targets())
+    found = {
+        "cycles": cycles,
+        "code": code_at(time, record, stop, vdd),
+        "sat": int(record["v(sat)"][-1] > vdd / 2),
+        "error_pct": error_pct(ical, ICAL_TARGET),
+        "bias_error_pct": worst,
+        "lna_error_pct": error_pct(values["i(viln)"], LNA_TARGET),
+    }
+    found |= {f"iout{index}_ua": values[output] * 1e6 for index, output in enumerate(OUTPUTS, 1)}
+    found["ilna_ma"] = values["i(viln)"] * 1e3
+    return found, name
+
+
+def calibrate(folder, vdd):
+    found, name = calibration(folder / "calibrate.txt", vdd)
+    for key, value in found.items():
+        show(key, value)
+    print(f"worst bias output: {name}")
+
+
+def mirror(folder, vdd):
+    time, record = read_wrdata(folder / "mirror.txt", ["i(vio1)", "i(vio4)"])
+    start, stop = time[-1] - 1e-6, time[-1]
+    first = window_mean(time, record["i(vio1)"], start, stop)
+    last = window_mean(time, record["i(vio4)"], start, stop)
+    show("delta_pct", 200.0 * (first - last) / (first + last))
+    show("iout1_ua", first * 1e6)
+    show("iout4_ua", last * 1e6)
+
+
+ACTIVE_WINDOW = (8e-6, 11e-6)
+POWERDOWN_WINDOW = (30e-6, 40e-6)
+
+
+def supply(folder, vdd):
+    names = ["i(vdda)", *OUTPUTS, "v(ical)"]
+    time, record = read_wrdata(folder / "supply.txt", names)
+    supplied = {window: -window_mean(time, record["i(vdda)"], *window) for window in (ACTIVE_WINDOW, POWERDOWN_WINDOW)}
+    delivered = sum(window_mean(time, record[name], *ACTIVE_WINDOW) for name in OUTPUTS)
+    delivered += window_mean(time, record["v(ical)"], *ACTIVE_WINDOW) / RCAL_OHM
+    show("active_ua", (supplied[ACTIVE_WINDOW] - delivered) * 1e6)
+    show("delivered_ua", delivered * 1e6)
+    show("pd_na", supplied[POWERDOWN_WINDOW] * 1e9)
+
+
+WAKE_TOLERANCE = 0.01
+
+
+def wake(folder, vdd):
+    names = ["v(pd)", "v(ical)", "v(vdsense)", *OUTPUTS, "i(viln)", *BITS]
+    time, record = read_wrdata(folder / "wake.txt", names)
+    sleep = first_crossing(time, record["v(pd)"], vdd / 2)
+    wake_up = first_crossing(time, record["v(pd)"], vdd / 2, rising=False, after=sleep)
+    signals = {"ical": record["v(ical)"] / RCAL_OHM, "ilna": record["i(viln)"]}
+    signals |= {f"iout{index}": record[name] for index, name in enumerate(OUTPUTS, 1)}
+    # The settled values end 100 ns before PD rises, clear of its edge.
+    settled = {name: window_mean(time, signal, sleep - 0.1e-6 - SETTLED_SPAN, sleep - 0.1e-6) for name, signal in signals.items()}
+    times = {name: settle_time(time, signals[name], settled[name], WAKE_TOLERANCE, wake_up) for name in signals}
+    slowest = max(times, key=times.get)
+    show("settle_us", times[slowest] * 1e6)
+    for name, moment in times.items():
+        show(f"settle_{name}_us", moment * 1e6)
+    show("code_before", code_at(time, record, sleep - 1e-6, vdd))
+    show("code_after", code_at(time, record, time[-1], vdd))
+    show("lna_drain_pd_v", float(record["v(vdsense)"][time.searchsorted(wake_up) - 1]))
+    print(f"slowest output: {slowest}")
+
+
+BENCHES = {"calibrate": calibrate, "mirror": mirror, "supply": supply, "wake": wake}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        print(f"usage: post.py {'|'.join(BENCHES)}", file=sys.stderr)
+        return 2
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        BENCHES[argv[1]](folder, vdd)
+    except (KeyError, ValueError, MeasureError) as error:
+        print(f"post.py {argv[1]}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,139 @@
+# ----------------------------------------------------------------------------
+# test_post.py  bench figures from synthetic records
+# ----------------------------------------------------------------------------
+
+import math
+
+import numpy as np
+import pytest
+
+import post
+from measure import MeasureError
+
+VDD = 1.8
+
+
+def write(path, time, columns):
+    names = " ".join(["time", *columns])
+    rows = np.column_stack([time, *columns.values()])
+    path.write_text(names + "\n" + "\n".join(" ".join(f"{value:.9e}" for value in row) for row in rows) + "\n")
+
+
+def figures(capsys):
+    found = {}
+    for line in capsys.readouterr().out.splitlines():
+        if " = " in line:
+            name, value = line.split(" = ")
+            found[name] = float(value)
+    return found
+
+
+def bits(code, length):
+    return {f"v(xdut.b{bit})": np.full(length, VDD * (code >> bit & 1)) for bit in range(6)}
+
+
+# ----------------------------------------------------------------------------
+# Mirror and supply
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("first, last, delta", [(20.2e-6, 19.8e-6, 2.0), (19.8e-6, 20.2e-6, -2.0)])
+def test_mirror_delta(tmp_path, capsys, first, last, delta):
+    time = np.linspace(0, 6e-6, 601)
+    write(tmp_path / "mirror.txt", time, {"i(vio1)": np.full_like(time, first), "i(vio4)": np.full_like(time, last)})
+    post.mirror(tmp_path, VDD)
+    assert figures(capsys)["delta_pct"] == pytest.approx(delta)
+
+
+def test_supply_excludes_delivered_current(tmp_path, capsys):
+    time = np.linspace(0, 40e-6, 4001)
+    active = time < 12e-6
+    outputs = {name: np.where(active, 20e-6, 0.0) for name in post.OUTPUTS}
+    ical = np.where(active, 0.5, 0.0)
+    supplied = np.where(active, 180e-6 + 4 * 20e-6 + 20e-6, 40e-9)
+    write(tmp_path / "supply.txt", time, {"i(vdda)": -supplied, **outputs, "v(ical)": ical})
+    post.supply(tmp_path, VDD)
+    found = figures(capsys)
+    assert found["active_ua"] == pytest.approx(180.0)
+    assert found["pd_na"] == pytest.approx(40.0)
+
+
+# ----------------------------------------------------------------------------
+# Calibration
+# ----------------------------------------------------------------------------
+
+def calibration_record(lna_scale=1.0, iout_scale=1.0, done_at=32.505e-6):
+    time = np.arange(0, 38e-6, 5e-9)
+    phase = np.mod(time - 0.5e-6, 1e-6)
+    columns = {
+        "v(clk)": np.where((time >= 0.5e-6) & (phase < 0.5e-6), VDD, 0.0),
+        "v(rst_n)": np.where(time > 3.2e-6, VDD, 0.0),
+        "v(done)": np.where(time > done_at, VDD, 0.0),
+        "v(sat)": np.zeros_like(time),
+        "v(ical)": np.full_like(time, 0.505),
+    }
+    columns |= {name: np.full_like(time, 20e-6 * iout_scale) for name in post.OUTPUTS}
+    columns["i(viln)"] = np.full_like(time, post.LNA_TARGET * lna_scale)
+    columns |= bits(21, len(time))
+    return time, columns
+
+
+def test_calibration_figures(tmp_path, capsys):
+    write(tmp_path / "calibrate.txt", *calibration_record(lna_scale=0.97, iout_scale=1.01))
+    post.calibrate(tmp_path, VDD)
+    found = figures(capsys)
+    assert found["cycles"] == 30
+    assert found["code"] == 21
+    assert found["error_pct"] == pytest.approx(1.0)
+    assert found["bias_error_pct"] == pytest.approx(3.0)
+
+
+def test_calibration_picks_the_worst_output(tmp_path, capsys):
+    write(tmp_path / "calibrate.txt", *calibration_record(lna_scale=1.01, iout_scale=0.95))
+    post.calibrate(tmp_path, VDD)
+    assert figures(capsys)["bias_error_pct"] == pytest.approx(5.0)
+
+
+def test_calibration_needs_done(tmp_path):
+    write(tmp_path / "calibrate.txt", *calibration_record(done_at=1.0))
+    with pytest.raises(MeasureError):
+        post.calibrate(tmp_path, VDD)
+
+
+def test_missing_record_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        post.calibrate(tmp_path, VDD)
+
+
+# ----------------------------------------------------------------------------
+# Wake-up
+# ----------------------------------------------------------------------------
+
+def wake_record(tau=200e-9, lna_final=1.0, slow="i(viln)"):
+    time = np.arange(0, 84e-6, 5e-9)
+    asleep = (time > 38e-6) & (time < 78e-6)
+    rising = 1 - np.exp(-np.clip(time - 78e-6, 0, None) / tau)
+    fast = 1 - np.exp(-np.clip(time - 78e-6, 0, None) / 20e-9)
+    columns = {"v(pd)": np.where(asleep, VDD, 0.0), "v(vdsense)": np.where(asleep, 1.0, 0.6)}
+    finals = {"v(ical)": 0.5, **{name: 20e-6 for name in post.OUTPUTS}, "i(viln)": post.LNA_TARGET}
+    for name, final in finals.items():
+        shape = rising if name == slow else fast
+        after = lna_final if name == "i(viln)" else 1.0
+        columns[name] = np.where(time < 38e-6, final, np.where(asleep, 0.0, final * after * shape))
+    columns |= bits(21, len(time))
+    return time, columns
+
+
+@pytest.mark.parametrize("slow", ["i(viln)", "i(vio3)"])
+def test_wake_settling_of_the_slowest_output(tmp_path, capsys, slow):
+    write(tmp_path / "wake.txt", *wake_record(slow=slow))
+    post.wake(tmp_path, VDD)
+    found = figures(capsys)
+    assert found["settle_us"] == pytest.approx(0.2 * math.log(100), abs=0.01)
+    assert found["code_before"] == 21
+    assert found["code_after"] == 21
+
+
+def test_wake_to_a_wrong_level_never_settles(tmp_path, capsys):
+    write(tmp_path / "wake.txt", *wake_record(lna_final=0.95))
+    post.wake(tmp_path, VDD)
+    assert figures(capsys)["settle_us"] > 5.0
