@@ -3,7 +3,7 @@
 * ----------------------------------------------------------------------------
 
 * unit finger and finger counts, from the density bench at tt
-.param wf=0.78 nlna=32
+.param wf=0.79 nlna=32
 
 * LNA with its cascode, choke, decoupling and drain sense
 .subckt bench_lna VG VDSENSE LSUP VSSA

@@ -48,7 +48,7 @@ XRCH VG LNAGATE 0 sky130_fd_pr__res_high_po w=0.69 l=9.5
 
 * N = 16 M = 32 fingers in one instance, as this bench runs without mismatch.
 * A cascode eight times wider puts the LNA drain near 0.5 V at tt.
-XLNA LNADRAIN LNAGATE 0 0 sky130_fd_pr__nfet_01v8 w=0.78 l=0.15 ad=0.2262 as=0.2262 pd=2.14 ps=2.14 m=32
+XLNA LNADRAIN LNAGATE 0 0 sky130_fd_pr__nfet_01v8 w=0.79 l=0.15 ad=0.2291 as=0.2291 pd=2.16 ps=2.16 m=32
 XCAS LNACAS VCAS LNADRAIN 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=32
 VCAS VCAS 0 {vcas}
 VLNA LNASUP 0 {vdd}

@@ -20,8 +20,8 @@ IOUT_TARGET = 20e-6
 # The LNA runs at the density of minimum NFmin: N fingers of W_f at J_opt.
 # W_f, N and J_opt come from the density bench at tt (schematic).
 LNA_FINGERS = 32
-FINGER_WIDTH_UM = 0.78
-J_OPT_UA_PER_UM = 76.16
+FINGER_WIDTH_UM = 0.79
+J_OPT_UA_PER_UM = 76.23
 LNA_TARGET = LNA_FINGERS * FINGER_WIDTH_UM * J_OPT_UA_PER_UM * 1e-6
 
 OUTPUTS = ["i(vio1)", "i(vio2)", "i(vio3)", "i(vio4)"]

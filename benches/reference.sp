@@ -1,10 +1,10 @@
-seabias_ref operating currents, power-down current and temperature drift, with representative loads
-* IR feeds an NMOS diode (the DAC's input diode) through the ammeter VAM; the
-* three sink outputs pull from PMOS diodes on their own supply VLS through
-* VA1..VA3, so that VDD carries the block's own current only (the IR copy
-* included). One transient at the corner: PD high for 20 us (power-down
-* current), PD falls through 10 kohm, currents are taken over 70..80 us.
-* Then a DC sweep of temperature 0..85 C, PD low, for the drift of I_R.
+seabias_ref operating currents, power-down current and drift
+* ----------------------------------------------------------------------------
+* reference.sp  reference currents, leakage and drift from 0 to 85 C
+* ----------------------------------------------------------------------------
+
+* The sinks pull from diodes on their own supply VLS, so VDD carries the
+* block's own current with the IR copy. PD is high for the first 20 us.
 
 .param vdd=1.8
 .option method=gear
@@ -21,14 +21,15 @@ XLG   0 ird 0 0 sky130_fd_pr__nfet_01v8 W=1 L=4 mult=112 m=112
 VA1   otad ota 0
 VA2   cmpd cmp 0
 VA3   mird mir 0
-* OTA tail diode (standard PMOS W=8 L=1), comparator diode (LVT W=5 L=1),
-* mirror diode (W=8 L=4) with the gates of its eight W=20 L=0.5 cascodes
+* OTA bias diode, comparator bias diode, mirror cascode bias diode with the
+* gates of its twelve cascodes
 XL1   otad otad vls vls sky130_fd_pr__pfet_01v8 W=8 L=1
-XL2   cmpd cmpd vls vls sky130_fd_pr__pfet_01v8_lvt W=5 L=1
+XL2   cmpd cmpd vls vls sky130_fd_pr__pfet_01v8 W=10 L=1
 XL3   mird mird vls vls sky130_fd_pr__pfet_01v8 W=8 L=4
-XL3G  vls mird vls vls sky130_fd_pr__pfet_01v8 W=20 L=0.5 mult=8 m=8
+XL3G  vls mird vls vls sky130_fd_pr__pfet_01v8 W=20 L=0.5 mult=12 m=12
 
 .control
+set num_threads=1
 tran 10n 80u 0 50n
 meas tran i_pd_vdda avg i(vdd) from=10u to=20u
 meas tran i_pd_vls avg i(vls) from=10u to=20u

@@ -1,9 +1,11 @@
-seabias_ref start-up: 10 us ramp, 1 ms ramp and power-down release, with representative loads
-* The reference drives an NMOS diode on IR (the DAC's input diode, through the
-* ammeter VAM) and PMOS diodes on the three sink outputs, all fed from VDDA.
-* The operating current is the DC operating point at the corner; started = 1
-* only when that point is a live one (I_R above 2 uA, the zero state gives nA)
-* and I_R stays within 5% of it over the last 10 us of each of the three runs.
+seabias_ref start-up after fast and slow ramps and a PD release
+* ----------------------------------------------------------------------------
+* startup.sp  reference start-up, two VDDA ramps and a PD release
+* ----------------------------------------------------------------------------
+
+* started is 1 only when the operating point is a live one (I_R above 2 uA,
+* the zero state gives nA) and I_R stays within 5% of it over the last 10 us
+* of each of the three runs.
 
 .param vdd=1.8
 .option method=gear
@@ -16,14 +18,15 @@ VAM   ir ird 0
 * DAC input diode: 40 units of W=1 L=4, and the gates of its other 112 units
 XLD   ird ird 0 0 sky130_fd_pr__nfet_01v8 W=1 L=4 mult=40 m=40
 XLG   0 ird 0 0 sky130_fd_pr__nfet_01v8 W=1 L=4 mult=112 m=112
-* OTA tail diode (standard PMOS W=8 L=1), comparator diode (LVT W=5 L=1),
-* mirror diode (W=8 L=4) with the gates of its eight W=20 L=0.5 cascodes
+* OTA bias diode, comparator bias diode, mirror cascode bias diode with the
+* gates of its twelve cascodes
 XL1   ota ota vdda vdda sky130_fd_pr__pfet_01v8 W=8 L=1
-XL2   cmp cmp vdda vdda sky130_fd_pr__pfet_01v8_lvt W=5 L=1
+XL2   cmp cmp vdda vdda sky130_fd_pr__pfet_01v8 W=10 L=1
 XL3   mir mir vdda vdda sky130_fd_pr__pfet_01v8 W=8 L=4
-XL3G  vdda mir vdda vdda sky130_fd_pr__pfet_01v8 W=20 L=0.5 mult=8 m=8
+XL3G  vdda mir vdda vdda sky130_fd_pr__pfet_01v8 W=20 L=0.5 mult=12 m=12
 
 .control
+set num_threads=1
 * operating value: VDDA at its DC level, PD low
 op
 let vsup = v(vdda)

@@ -1,0 +1,77 @@
+=======================
+seabias design failures
+=======================
+
+Each failure below was met in a simulation of the schematic. The note gives the cause and the fix.
+
+1. Reference
+============
+
+1.1 No headroom with standard PMOS
+   A standard pfet_01v8 diode needs about 1.2 V of source-gate voltage at ss_cold, which with the NMOS diode does not fit in 1.62 V. The PMOS of the core and its copies are pfet_01v8_lvt.
+
+1.2 Power-down leakage of 29.6 nA at ff_hot
+   About 180 um of low-Vt PMOS leaked 160 pA/um. A header alone left 7.3 nA, because the diode-connected devices conducted backwards into the switched rail once their gates were pulled to VDDA. The gate lines are now tied to the switched rail, and the block leaks 0.3 nA.
+
+1.3 Supply sensitivity of 14%/V
+   Short-channel effects in the NMOS whose drains follow VDDA. Cascodes gated by the CTAT node bring it to 6.3%/V.
+
+1.4 Start-up latch disarmed on a 10 us ramp at ss_cold
+   Junction and gate capacitance coupled the latch's nodes to the wrong states while VDDA ramped. Two MOS capacitors hold the armed state, and the pull-down that disarms it is doubled.
+
+2. Trim DAC
+===========
+
+2.1 Code buffers leaked 258 nA in power-down at ff_hot
+   Fourteen minimum-length inverters held the code. They are now 0.5 um long and fed through a PMOS header that PD turns off.
+
+3. Comparator
+=============
+
+3.1 Systematic offset of 3.9 mV
+   The set-reset latch loaded the StrongARM outputs with a capacitance that depends on its state, which favoured the previous decision. The outputs now drive equal buffers.
+
+3.2 Preamplifier gain near 1
+   Long diode loads put the preamplifier outputs at 1.15 V and gave a gain of 1.2. The loads are square diodes with a cross-coupled pair at 0.7 of their width.
+
+3.3 Power-down leakage of 378 nA at ff_hot
+   Minimum-length latch and logic gates, and then a low-Vt tail (20 nA), leaked with PD high. The latch and its logic are fed through a header that PD turns off, and the tail and its bias diode are standard devices. The block now leaks 0.6 nA.
+
+4. Gate-line OTA
+================
+
+4.1 Loop gain of the wrong sign
+   A standard pfet_01v8 pair left its tail in triode. The pair is low-Vt.
+
+4.2 Wake-up of 1.38 us at ss_cold
+   An output mirror device ran in triode and the slew current was 6.5 uA. The output mirrors are 1:1 with a wider PMOS mirror and a 15 uA tail.
+
+4.3 Power-down current of 94 nA at ff_hot
+   The minimum-length start-up switch leaked through the follower into the VG pull-down. The switch is 1 um long.
+
+4.4 Phase margin of 59.2 deg at ss_cold
+   The Miller capacitor was 1.5 pF. It is 2 pF.
+
+5. Benches
+==========
+
+5.1 LNA current 10% off at ss_cold and ff_hot
+   The bench LNA was one device of 32 fingers (nf), and the kit scales its threshold corner shift with the width of one device, so the LNA no longer matched the replica's single finger. The LNA is now the unit finger repeated with mult and m.
+
+5.2 VDSENSE below its range
+   A cascode as wide as the LNA put the LNA's drain at 0.16 V at ss_cold. The cascode fingers are 10 um wide, which puts VDSENSE at 0.41 to 0.58 V.
+
+5.3 Phase margin read through a positive loop
+   The LNA's drain returns to the first stage through VDSENSE. With the loop broken at SENSE alone, that path made the reading meaningless. The ota bench breaks both inputs.
+
+5.4 Trim search lost its decisions
+   In ngspice's control language ``>`` is a redirection, and each transient starts a plot of its own, so the first comparison wrote a file and the measures were gone by the end. The search compares with ``gt``, and each measure is read from the log where it was made.
+
+6. Logic
+========
+
+6.1 Digital nets named as analog ports
+   ngspice ignores case, so digital nets named clk, pd and b0 were the analog ports CLK, PD and B0 themselves, and DONE never rose. The digital nets carry a d\_ prefix.
+
+6.2 Reset missed at time zero
+   Verilator sees no falling edge on an RST_N that is low from the start, so the code read 000000 until the first clock edge. The library is built with ``--x-initial-edge``.
