@@ -3,7 +3,7 @@
 * ----------------------------------------------------------------------------
 
 * unit finger and finger counts, from the density bench at tt
-.param wf=0.79 nlna=32
+.param wf=0.79 nlna=32 vcas=1.25
 
 * LNA with its cascode, choke, decoupling and drain sense
 .subckt bench_lna VG VDSENSE LSUP VSSA
@@ -16,7 +16,7 @@ XLNA DL GL VSSA VSSA sky130_fd_pr__nfet_01v8 w={wf} l=0.15 mult={nlna} m={nlna}
 + ad={0.29*wf} as={0.29*wf} pd={2*(wf+0.29)} ps={2*(wf+0.29)}
 XCAS DC VCAS DL VSSA sky130_fd_pr__nfet_01v8 w=10 l=0.15 mult={nlna} m={nlna}
 + ad=2.9 as=2.9 pd=20.58 ps=20.58                                         $ wide, LNA drain near 0.5 V
-VCAS VCAS VSSA 1.25
+VCAS VCAS VSSA {vcas}
 RLD  LSUP DC 10
 RSNS DL VDSENSE 50k
 .ends bench_lna

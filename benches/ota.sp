@@ -4,8 +4,7 @@ ota loop gain of the gate line, replica and LNA
 * ----------------------------------------------------------------------------
 
 .include ../ip/seabias_ota.sp
-
-.param vcas = 1.25
+.include lna.sp
 
 * ----------------------------------------------------------------------------
 * Supplies and bias
@@ -43,17 +42,8 @@ CGND VDSENSE 0      1
 * Gate line and LNA
 * ----------------------------------------------------------------------------
 
-XCVG VG 0       sky130_fd_pr__cap_mim_m3_1 w=70.6 l=70.6
-XRCH VG LNAGATE 0 sky130_fd_pr__res_high_po w=0.69 l=9.5
-
-* N = 16 M = 32 fingers in one instance, as this bench runs without mismatch.
-* A cascode eight times wider puts the LNA drain near 0.5 V at tt.
-XLNA LNADRAIN LNAGATE 0 0 sky130_fd_pr__nfet_01v8 w=0.79 l=0.15 ad=0.2291 as=0.2291 pd=2.16 ps=2.16 m=32
-XCAS LNACAS VCAS LNADRAIN 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=32
-VCAS VCAS 0 {vcas}
 VLNA LNASUP 0 {vdd}
-RLNA LNASUP LNACAS 10
-XRSN LNADRAIN SENRET 0 sky130_fd_pr__res_high_po w=0.35 l=49.29
+XLNA VG SENRET LNASUP 0 bench_lna
 
 .save v(VDDA) v(IREP) v(SENSE) v(SENRET) v(VDSENSE) v(VG) i(VDDA) i(VLNA)
 

@@ -20,7 +20,7 @@ The plan was reviewed against the specification before design work, by hand calc
      - The replica, a common-source stage of gain 10 to 30, inside a separate two-stage loop needs 30 to 180 pF of Miller capacitance, so VG slews for 2 to 12 us on wake-up, or oscillates with a practical 5 pF.
      - high
      - The replica is the OTA's second stage, with a 2 pF Miller capacitor from its drain to VG.
-     - ota bench at tt, ss_cold and ff_hot with VDSENSE at 0.3 V, at the LNA's own level and at VDDA - 0.95 V (worst 60.3 deg at ss_cold). wake bench from VG = 0 at all three corners. Both exist.
+     - ota bench at tt, ss_cold and ff_hot with VDSENSE at 0.3 V, at the LNA's own level and at VDDA - 0.95 V (worst 60.5 deg at ss_cold). wake bench from VG = 0 at all three corners. Both exist.
    * - R2
      - The bench LNA fed from VDDA put over 1 mA into active_ua and its leakage into pd_na.
      - high
@@ -65,7 +65,7 @@ The plan was reviewed against the specification before design work, by hand calc
      - A 2 MHz crossover at 45 deg settles to 1% in 0.75 us, not 0.4 us.
      - low
      - The loop is designed for 60 deg.
-     - ota bench (at least 60.3 deg) and wake bench at every corner. Exists.
+     - ota bench (at least 60.5 deg) and wake bench at every corner. Exists.
    * - G1
      - After a long power-down at ss_cold the LNA's drain drifts to about 1 V through its cascode and I_REP pulls the replica drain to VDDA, so a PMOS first stage has no current left to raise VG.
      - high
