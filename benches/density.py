@@ -243,17 +243,9 @@ def source_elements(admittance):
     return impedance.real, inductance
 
 
-def noise_deck(header, width, biases, sources):
-    """One op and a .noise run for each source, at every gate bias.
-
-    The drain current is read through a CCVS, so the output is the noiseless
-    short-circuit drain current and F is independent of the load.
-    """
-    lines = [
-        "density noise parameters of the unit finger",
-        f".include {header}",
-        "",
-        finger(width),
+def fixture():
+    """Drain sense, bias tee and source around the device under test."""
+    return [
         f"VD dd 0 {DRAIN_VOLTAGE}",
         "VM dd d 0",
         "HOUT out 0 VM 1000",
@@ -269,6 +261,30 @@ def noise_deck(header, width, biases, sources):
         ".control",
         "set num_threads=1",
     ]
+
+
+def source_runs(sources, prefix):
+    """One .noise run at 2.4 GHz for each source impedance."""
+    lines = []
+    for index, (resistance, inductance) in enumerate(sources):
+        lines += [
+            f"alter RS = {resistance:.6e}",
+            f"alter LS = {inductance:.6e}",
+            f"noise v(out) VS lin 1 {FREQUENCY_HZ:g} {FREQUENCY_HZ:g}",
+            f"let {prefix}{index} = inoise_spectrum",
+            f"print {prefix}{index}",
+            "destroy all",
+        ]
+    return lines
+
+
+def noise_deck(header, width, biases, sources):
+    """One op and a .noise run for each source, at every gate bias.
+
+    The drain current is read through a CCVS, so the output is the noiseless
+    short-circuit drain current and F is independent of the load.
+    """
+    lines = ["density noise parameters of the unit finger", f".include {header}", "", finger(width), *fixture()]
     for point, gate in enumerate(biases):
         lines += [
             f"alter VG dc = {gate:.6f}",
@@ -276,50 +292,16 @@ def noise_deck(header, width, biases, sources):
             f"let drain_{point} = {DEVICE}[id]",
             f"print drain_{point}",
         ]
-        for index, (resistance, inductance) in enumerate(sources[point]):
-            lines += [
-                f"alter RS = {resistance:.6e}",
-                f"alter LS = {inductance:.6e}",
-                f"noise v(out) VS lin 1 {FREQUENCY_HZ:g} {FREQUENCY_HZ:g}",
-                f"let noise_{point}_{index} = inoise_spectrum",
-                f"print noise_{point}_{index}",
-                "destroy all",
-            ]
+        lines += source_runs(sources[point], f"noise_{point}_")
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
 
 def sanity_deck(header, gm, cgg, sources):
     """The bench with a noiseless VCCS and capacitor in place of the finger."""
-    lines = [
-        "density sanity with a noiseless device",
-        f".include {header}",
-        "",
-        f"GM d 0 g 0 {gm:.6e}",
-        f"CG g 0 {cgg:.6e}",
-        f"VD dd 0 {DRAIN_VOLTAGE}",
-        "VM dd d 0",
-        "HOUT out 0 VM 1000",
-        "",
-        "VG bias 0 0.8",
-        f"LB bias g {FEED_INDUCTANCE:g}",
-        "VS src 0 dc 0 ac 1",
-        "RS src a 1k",
-        "LS a b 1u",
-        f"CS b g {BLOCK_CAP:g}",
-        "",
-        ".control",
-        "set num_threads=1",
-    ]
-    for index, (resistance, inductance) in enumerate(sources):
-        lines += [
-            f"alter RS = {resistance:.6e}",
-            f"alter LS = {inductance:.6e}",
-            f"noise v(out) VS lin 1 {FREQUENCY_HZ:g} {FREQUENCY_HZ:g}",
-            f"let noise_{index} = inoise_spectrum",
-            f"print noise_{index}",
-            "destroy all",
-        ]
+    lines = ["density sanity with a noiseless device", f".include {header}", "",
+             f"GM d 0 g 0 {gm:.6e}", f"CG g 0 {cgg:.6e}", *fixture()]
+    lines += source_runs(sources, "noise_")
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
