@@ -25,7 +25,7 @@ The plan was reviewed against the specification before design work, by hand calc
      - The bench LNA fed from VDDA put over 1 mA into active_ua and its leakage into pd_na.
      - high
      - The LNA has its own bench supply, and the supply bench measures the IP's VDDA source only.
-     - supply bench with the LNA doubled (rows active_current_double_lna and powerdown_current_double_lna): 227.16 uA in both cases at tt, 0.275 against 0.267 nA at ss_cold. Exists.
+     - supply bench with the LNA doubled (rows active_current_double_lna and powerdown_current_double_lna): 227.15 against 227.16 uA at tt, 2.18 against 2.15 nA at ff_hot; the 0.03 nA difference was not traced. Exists.
    * - R3
      - A search that keeps the largest code below target truncates, so the error reaches a whole LSB (1.9% at ff_hot), and SAT at code 0 was ambiguous.
      - high
@@ -35,7 +35,7 @@ The plan was reviewed against the specification before design work, by hand calc
      - A replica of one or two minimum-length fingers has a threshold sigma of 10 to 55 mV, so the LNA current's sigma is 10 to 30%.
      - high
      - The unit finger is fixed by the density bench, I_REP is six 20 uA units (120 uA), and the LNA current's sigma is reported.
-     - trim bench, lna_error_pct over 16 samples: sigma 7.9% (tt), 8.2% (ss_cold), 8.1% (ff_hot). Exists.
+     - trim bench, lna_error_pct over 16 samples: sigma 7.8% (tt), 8.0% (ss_cold), 7.9% (ff_hot). Exists.
    * - R5
      - A PD pulse between clock edges in the MSB trial was missed, and a wrong code latched with DONE high.
      - high
@@ -55,12 +55,12 @@ The plan was reviewed against the specification before design work, by hand calc
      - Sampled calibration transients at every corner overrun the 30-minute CI budget.
      - medium
      - Sampled trim rows come from the DC trim search, the d_cosim calibration runs once at each corner, active current from a short transient.
-     - the timed CI run recorded in the README. Exists.
+     - the timed CI run recorded in the README: 253 s on 8 cores. Exists.
    * - R9
      - A low-Vt comparator pair needs 386 um2 per device for 1 mV sigma, against 69 um2 for a standard pfet_01v8.
      - low
      - Not taken. At ss_cold a standard pfet_01v8 needs about 1.1 V of source-gate voltage, which leaves nothing across the tail with the inputs at 0.5 V and 1.62 V. The pair is low-Vt at 200 um2 each, and the tail and bias stay standard devices.
-     - comparator bench: tail headroom 0.213 V at ss_cold (row comparator_headroom, at least 0.15 V), offset sigma 1.55 mV over 30 samples at tt. Exists.
+     - comparator bench: tail headroom 0.217 V at ss_cold (row comparator_headroom, at least 0.15 V), offset sigma 1.54 mV over 30 samples at tt. Exists.
    * - R10
      - A 2 MHz crossover at 45 deg settles to 1% in 0.75 us, not 0.4 us.
      - low

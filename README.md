@@ -34,26 +34,29 @@ The blocks are one SPICE subcircuit each, listed in the table below.
 
 ## 2. Results
 
-The figures below come from `signoff sim signoff/seabias.toml BENCH --corner CORNER` on the schematic (junction areas and estimated wire loads, no layout). The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, R and C high) and ff_hot (1.98 V, 85 C, R and C low). Rows marked with samples are fixed-seed mismatch runs.
+The figures below come from the CI run of `signoff run signoff/seabias.toml` on the schematic (junction areas and estimated wire loads, no layout). The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, R and C high) and ff_hot (1.98 V, 85 C, R and C low). Rows with samples are fixed-seed mismatch runs.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
 | calibrated bias error, IOUT1 to IOUT4 and LNA | at most 4% | 0.21% | 0.62% | 0.89% | calibrate |
 | cycles from reset release to DONE | at most 80 | 31 | 31 | 31 | calibrate |
-| trimmed ICAL error, 16 samples | -4% to 4% | -0.66% to 0.60% | -0.56% to 0.79% | -0.68% to 0.91% | trim |
+| trimmed ICAL error, 16 samples | -4% to 4% | -0.66% to 0.60% | -0.56% to 0.79% | -0.67% to 0.91% | trim |
 | ICAL error before trim, 16 samples | reported | -3.6% to 2.5% | -17.8% to -11.5% | 14.6% to 20.8% | trim |
-| LNA current error, sigma of 16 samples | reported | 7.9% | 8.2% | 8.1% | trim |
-| wake-up settling to 1% | at most 2 us | 1.46 us | 1.45 us | 1.43 us | wake |
+| LNA current error, sigma of 16 samples | reported | 7.8% | 8.0% | 7.9% | trim |
+| wake-up settling to 1% | at most 2 us | 1.46 us | 1.46 us | 1.42 us | wake |
 | IOUT1 against IOUT4, sigma of 30 samples | at most 1.5% | 0.79% | 0.96% | 0.68% | mirror |
-| power-down supply current | at most 100 nA | 0.82 nA | 0.28 nA | 2.4 nA | supply |
-| active supply current less outputs | at most 300 uA | 227 uA | 194 uA | 270 uA | supply |
+| power-down supply current | at most 100 nA | 0.49 nA | 0.50 nA | 2.18 nA | supply |
+| active supply current less outputs | at most 300 uA | 227 uA | not judged | not judged | supply |
 | gate-line phase margin, worst of three VDSENSE levels | at least 45 deg | 63.1 deg | 60.5 deg | 66.3 deg | ota |
 | reference start-up, ramps and PD release | 1 | 1 | 1 | 1 | startup |
-| comparator tail headroom, inputs at 0.5 V | at least 0.15 V | 0.50 V | 0.21 V | 0.79 V | comparator |
+| comparator tail headroom, inputs at 0.5 V | at least 0.15 V | 0.51 V | 0.22 V | 0.79 V | comparator |
 | comparator offset, sigma of 30 samples | reported, 1 mV budget | 1.54 mV | 1.55 mV | 1.67 mV | comparator |
-| code after a 0.3 us PD pulse in the MSB trial, against a clean boot | at most 1 LSB | 0 LSB | not run | not run | calibrate_pd |
+| code after a 0.3 us PD pulse in the MSB trial, against a clean boot | at most 1 LSB | 0 LSB | not judged | not judged | calibrate_pd |
+| output against thresholds 0.3 and 0.7 LSB above codes 3 and 60 | -0.5 to 0.5 LSB | -0.23 to 0.17 LSB | not judged | not judged | trim_half |
 
-The comparator's offset is above its 1 mV budget, which the trim results above absorb. The calibration bench runs the whole chain with the logic from a cold boot, with a 1 MHz clock through 1 kohm. The calibrated codes are 32 at tt, 45 at ss_cold and 19 at ff_hot. The trim bench runs the same search as DC steps with a short comparator transient for each decision, on 16 mismatch samples. The active current at ss_cold and ff_hot is taken at the midscale code, so it differs from a calibrated chain there; the row binds at tt only.
+The calibration bench runs the whole chain with the logic from a cold boot, with a 1 MHz clock through 1 kohm. The calibrated codes are 32 at tt, 45 at ss_cold and 19 at ff_hot. The trim bench runs the same search as DC steps with a short comparator transient for each decision, on 16 mismatch samples. The comparator's offset is above its 1 mV budget, which the trim results above absorb. The LNA current's spread comes from the replica's two minimum-length fingers and is reported, not judged.
+
+The whole CI run (`.ci/run` on a clean clone, 8 cores) took 253 s, of which the spec check took 238 s.
 
 The model rows, the logic bench, the reset test, the SAR flow, the layout and the planted faults are not built yet. signoff/pending lists them, and CI prints that list.
 
