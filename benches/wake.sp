@@ -9,7 +9,7 @@ wake-up from power-down with the retained code
 * cascode while PD is high, so the wake-up starts from the worst state.
 .param pdstart=38u pdwidth=40u pdon=1
 
-.save v(pd) v(ical) v(vg) v(vdsense) i(vio1) i(vio2) i(vio3) i(vio4) i(viln)
+.save v(pd) v(ical) v(vdsense) i(vio1) i(vio2) i(vio3) i(vio4) i(viln)
 + v(xdut.b0) v(xdut.b1) v(xdut.b2) v(xdut.b3) v(xdut.b4) v(xdut.b5)
 .tran 5n 84u
 
@@ -18,7 +18,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 run
-wrdata wake.txt v(pd) v(ical) v(vg) v(vdsense) i(vio1) i(vio2) i(vio3) i(vio4) i(viln) v(xdut.b0) v(xdut.b1) v(xdut.b2) v(xdut.b3) v(xdut.b4) v(xdut.b5)
+wrdata wake.txt v(pd) v(ical) v(vdsense) i(vio1) i(vio2) i(vio3) i(vio4) i(viln) v(xdut.b0) v(xdut.b1) v(xdut.b2) v(xdut.b3) v(xdut.b4) v(xdut.b5)
 .endc
 
 .end
