@@ -70,7 +70,7 @@ The plan was reviewed against the specification before design work, by hand calc
      - After a long power-down at ss_cold the LNA's drain drifts to about 1 V through its cascode and I_REP pulls the replica drain to VDDA, so a PMOS first stage has no current left to raise VG.
      - high
      - An nfet_01v8_lvt source follower from the replica drain to VG, behind a PD switch, charges VG while the drain is far above it and is off in regulation.
-     - wake bench after 40 us of power-down, LNA drain at 1.01 V (tt), 0.85 V (ss_cold) and 1.12 V (ff_hot) when PD falls. Exists.
+     - wake bench after 40 us of power-down, LNA drain at 1.01 V (tt), 0.85 V (ss_cold) and 1.12 V (ff_hot) when PD falls (row wake_drain_drift). Exists.
    * - G2
      - A settling time taken on VG, or against the final value of the same wake-up, passes while the LNA current is several percent off or zero.
      - high
