@@ -56,7 +56,7 @@ The figures below come from the CI run of `signoff run signoff/seabias.toml` on 
 
 The calibration bench runs the whole chain with the logic from a cold boot, with a 1 MHz clock through 1 kohm. The calibrated codes are 32 at tt, 45 at ss_cold and 19 at ff_hot. The trim bench runs the same search as DC steps with a short comparator transient for each decision, on 16 mismatch samples. The comparator's offset is above its 1 mV budget, which the trim results above absorb. The LNA current's spread comes from the replica's two minimum-length fingers and is reported, not judged.
 
-The whole CI run (`.ci/run` on a clean clone, 8 cores) took 253 s, of which the spec check took 238 s.
+The whole CI run (`.ci/run` on a clean clone, 8 cores) took 194 s and 253 s in two runs, of which the spec check took 185 s and 238 s.
 
 The model rows, the logic bench, the reset test, the SAR flow, the layout and the planted faults are not built yet. signoff/pending lists them, and CI prints that list.
 
