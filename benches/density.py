@@ -13,13 +13,15 @@ from pathlib import Path
 
 import numpy as np
 
+from measure import deck_params
+
 # ----------------------------------------------------------------------------
 # Bench settings
 # ----------------------------------------------------------------------------
 
 FREQUENCY_HZ   = 2.4e9
 LENGTH_UM      = 0.15
-FINGER_WIDTH   = 0.79          # um, two replica fingers carry 120 uA at J_opt
+FINGER_WIDTH   = deck_params(Path(__file__).with_name("lna.sp"), ["wf"])["wf"]   # um, from the bench LNA
 DRAIN_VOLTAGE  = 0.5           # V, the bench LNA input device's VDS at tt
 DENSITY_LOW    = 10.0          # uA/um
 DENSITY_HIGH   = 300.0         # uA/um

@@ -2,7 +2,8 @@
 * lna.sp  bench LNA, gate line and output loads
 * ----------------------------------------------------------------------------
 
-* unit finger and finger counts, from the density bench at tt
+* unit finger width, the replica's in seabias_ota.sp, and LNA finger count;
+* density.py and post.py read them here
 .param wf=0.79 nlna=32 vcas=1.25
 
 * LNA with its cascode, choke, decoupling and drain sense

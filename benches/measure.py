@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -41,6 +42,29 @@ def read_wrdata(path, names):
     if np.any(np.diff(time) < 0):
         raise MeasureError(f"{path}: time runs backwards")
     return time, {name: columns[name.lower()] for name in names}
+
+
+def deck_params(path, names):
+    """Values of the named .param entries of a SPICE file, each given once."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such deck")
+    found = {}
+    for line in path.read_text().splitlines():
+        if line.lower().startswith(".param"):
+            for name, value in re.findall(r"(\w+)\s*=\s*(\S+)", line):
+                if name in found:
+                    raise MeasureError(f"{path}: {name} is given twice")
+                found[name] = value
+    values = {}
+    for name in names:
+        try:
+            values[name] = float(found[name])
+        except KeyError:
+            raise MeasureError(f"{path}: no .param {name}") from None
+        except ValueError:
+            raise MeasureError(f"{path}: .param {name} = {found[name]} is no number") from None
+    return values
 
 
 # ----------------------------------------------------------------------------

@@ -6,8 +6,8 @@ import os
 import sys
 from pathlib import Path
 
-from measure import (MeasureError, code_of, count_cycles, error_pct, first_crossing, read_wrdata, settle_time,
-                     window_mean, worst_error_pct)
+from measure import (MeasureError, code_of, count_cycles, deck_params, error_pct, first_crossing, read_wrdata,
+                     settle_time, window_mean, worst_error_pct)
 
 # ----------------------------------------------------------------------------
 # Targets
@@ -18,11 +18,11 @@ ICAL_TARGET = 0.5 / RCAL_OHM
 IOUT_TARGET = 20e-6
 
 # The LNA runs at the density of minimum NFmin: N fingers of W_f at J_opt.
-# W_f, N and J_opt come from the density bench at tt (schematic).
-LNA_FINGERS = 32
-FINGER_WIDTH_UM = 0.79
+# The bench LNA holds W_f and N, and J_opt comes from the density bench at tt
+# (schematic).
+LNA = deck_params(Path(__file__).with_name("lna.sp"), ["wf", "nlna"])
 J_OPT_UA_PER_UM = 76.23
-LNA_TARGET = LNA_FINGERS * FINGER_WIDTH_UM * J_OPT_UA_PER_UM * 1e-6
+LNA_TARGET = LNA["nlna"] * LNA["wf"] * J_OPT_UA_PER_UM * 1e-6
 
 OUTPUTS = ["i(vio1)", "i(vio2)", "i(vio3)", "i(vio4)"]
 BITS = ["v(xdut.b0)", "v(xdut.b1)", "v(xdut.b2)", "v(xdut.b3)", "v(xdut.b4)", "v(xdut.b5)"]

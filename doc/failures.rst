@@ -67,6 +67,9 @@ Each failure below was met in a simulation of the schematic. The note gives the 
 5.4 Trim search lost its decisions
    In ngspice's control language ``>`` is a redirection, and each transient starts a plot of its own, so the first comparison wrote a file and the measures were gone by the end. The search compares with ``gt``, and each measure is read from the log where it was made.
 
+5.5 Comparator offset measure found nothing at tt
+   The set-reset latch powers up in either state, so CMP rose before the first strobe and the offset measure took that edge, or none. The measure now waits until the ramp starts, 1 us after the first strobe.
+
 6. Logic
 ========
 

@@ -140,3 +140,30 @@ def test_garbled_records_fail(tmp_path, text):
 def test_missing_record_fails(tmp_path):
     with pytest.raises(MeasureError):
         measure.read_wrdata(tmp_path / "absent.txt", ["v(a)"])
+
+
+# ----------------------------------------------------------------------------
+# Deck parameters
+# ----------------------------------------------------------------------------
+
+def test_deck_params(tmp_path):
+    path = tmp_path / "lna.sp"
+    path.write_text("* bench\n.param wf=0.79 nlna=32 vcas=1.25\nR1 a b 1k\n")
+    assert measure.deck_params(path, ["nlna", "wf"]) == {"nlna": 32.0, "wf": 0.79}
+
+
+@pytest.mark.parametrize("text", [
+    ".param wf=0.79\n",
+    ".param wf=0.79 nlna={2*16}\n",
+    ".param wf=0.79 nlna=32\n.param nlna=64\n",
+])
+def test_deck_params_garbled(tmp_path, text):
+    path = tmp_path / "lna.sp"
+    path.write_text(text)
+    with pytest.raises(MeasureError):
+        measure.deck_params(path, ["wf", "nlna"])
+
+
+def test_deck_params_missing_file(tmp_path):
+    with pytest.raises(MeasureError):
+        measure.deck_params(tmp_path / "absent.sp", ["wf"])
