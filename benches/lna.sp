@@ -26,3 +26,22 @@ RSNS DL VDSENSE 50k
 .subckt bench_load D VSSA
 XMD D D VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends bench_load
+
+* the reference's bias outputs into the diodes of the OTA and the mirror's
+* cascode bias, with the gates of the 24 cascode fingers
+.subckt bench_bias_loads VDDA IBOTA IBMIR
+XL1  IBOTA IBOTA VDDA VDDA sky130_fd_pr__pfet_01v8 w=8  l=1   ad=2.32 as=2.32 pd=16.58 ps=16.58
+XL3  IBMIR IBMIR VDDA VDDA sky130_fd_pr__pfet_01v8 w=4  l=4   ad=1.16 as=1.16 pd=8.58  ps=8.58
+XL3G VDDA  IBMIR VDDA VDDA sky130_fd_pr__pfet_01v8 w=10 l=0.5 mult=24 m=24 ad=2.9 as=2.9 pd=20.58 ps=20.58
+.ends bench_bias_loads
+
+* the comparator's bias diode
+.subckt bench_comparator_load VDDA IBCMP
+XL2  IBCMP IBCMP VDDA VDDA sky130_fd_pr__pfet_01v8 w=10 l=1   ad=2.9  as=2.9  pd=20.58 ps=20.58
+.ends bench_comparator_load
+
+* the DAC's input diode of 80 units and the gates of its other 113 units
+.subckt bench_dac_input IR VSSA
+XLD  IR   IR VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=8 mult=80  m=80  ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLG  VSSA IR VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=8 mult=113 m=113 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends bench_dac_input

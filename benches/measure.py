@@ -145,6 +145,26 @@ def worst_error_pct(values, targets):
     return abs(errors[name]), name
 
 
+def step_errors_lsb(levels):
+    """Each step of a monotonic code sweep against the mean step, in LSB."""
+    levels = np.asarray(levels, dtype=float)
+    if levels.ndim != 1 or len(levels) < 3:
+        raise MeasureError("a step error needs at least three levels")
+    lsb = (levels[-1] - levels[0]) / (len(levels) - 1)
+    if not lsb > 0:
+        raise MeasureError("the levels do not rise from the first code to the last")
+    return np.diff(levels) / lsb - 1.0
+
+
+def worst_signed(values):
+    """The value of largest magnitude, with its sign, and its index."""
+    values = np.asarray(values, dtype=float)
+    if values.size == 0:
+        raise MeasureError("no values to pick from")
+    index = int(np.argmax(np.abs(values)))
+    return float(values[index]), index
+
+
 def code_of(bits, vdd):
     """The code that logic levels on B0 (first) to B5 stand for."""
     code = 0

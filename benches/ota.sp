@@ -1,28 +1,15 @@
-ota loop gain of the gate line, replica and LNA
+ota loop gain of the gate line in the whole chain
 * ----------------------------------------------------------------------------
 * ota.sp  gate-line loop stability at three VDSENSE levels
 * ----------------------------------------------------------------------------
 
-.include ../ip/seabias_ota.sp
-.include lna.sp
+.include chain_rig.sp
 
-* ----------------------------------------------------------------------------
-* Supplies and bias
-* ----------------------------------------------------------------------------
+VSTR strobe 0 0
 
-VDDA  VDDA  0 {vdd}
-VPD   PD    0 0
-IBOTA IBOTA 0 5u
-
-* Mirror output: I_REP from its own supply so that VDDA carries the OTA
-* alone. 0.5 Mohm is the cascode's output resistance and 150 fF the drain
-* capacitance of its six units.
-VREP  REPSUP 0 {vdd}
-IREP  REPSUP IREP 120u
-RREP  REPSUP IREP 500k
-CREP  IREP   0    150f
-
-XOTA VDDA 0 PD IBOTA IREP SENSE VDSENSE VG seabias_ota
+* reference loop and comparator input closed
+VJX   x    xg     0
+VJCMP ical cmpinp 0
 
 * ----------------------------------------------------------------------------
 * Loop break at the first stage's input
@@ -32,20 +19,13 @@ XOTA VDDA 0 PD IBOTA IREP SENSE VDSENSE VG seabias_ota
 * path is positive feedback with a DC gain near 27, so breaking SENSE alone
 * leaves an unstable remainder. VDSENSE is broken too and held at AC ground,
 * and the return is taken as the difference of both inputs.
-LBRK IREP   SENSE   1e6
-CINJ INJ    SENSE   1
-VINJ INJ    0       dc 0 ac 1
-LBRS SENRET VDSENSE 1e6
-CGND VDSENSE 0      1
+LBRK irep     sense   1e6
+CINJ inj      sense   1
+VINJ inj      0       dc 0 ac 1
+LBRS lnasense vdsense 1e6
+CGND vdsense  0       1
 
-* ----------------------------------------------------------------------------
-* Gate line and LNA
-* ----------------------------------------------------------------------------
-
-VLNA LNASUP 0 {vdd}
-XLNA VG SENRET LNASUP 0 bench_lna
-
-.save v(VDDA) v(IREP) v(SENSE) v(SENRET) v(VDSENSE) v(VG) i(VDDA) i(VLNA)
+.save v(vdda) v(irep) v(sense) v(lnasense) v(vdsense) v(vg) i(vir) i(virep) i(viota) i(viln)
 
 * ----------------------------------------------------------------------------
 * Loop gain at the LNA's own VDSENSE, then at both ends of its range
@@ -58,17 +38,18 @@ set num_threads=1
 op
 let vdsense_v = v(vdsense)
 let vg_v = v(vg)
-let lna_current_ma = -i(vlna) * 1e3
-let replica_offset_mv = (v(irep) - v(vdsense)) * 1e3
-let ota_supply_ua = -i(vdda) * 1e6
-let replica_ua = 120 + (v(vdda) - v(irep)) / 500e3 * 1e6
+let ir_ua = i(vir) * 1e6
+let replica_ua = i(virep) * 1e6
+let lna_current_ma = i(viln) * 1e3
 let lna_tracking_pct = (lna_current_ma * 1e3 / (16 * replica_ua) - 1) * 100
-print vdsense_v vg_v lna_current_ma lna_tracking_pct replica_offset_mv ota_supply_ua
+let replica_offset_mv = (v(irep) - v(vdsense)) * 1e3
+let ota_supply_ua = i(viota) * 1e6
+print vdsense_v vg_v ir_ua replica_ua lna_current_ma lna_tracking_pct replica_offset_mv ota_supply_ua
 
 * A loop gain that is negative at DC starts near -180 deg, and so reads as a
 * negative margin rather than a good one.
 ac dec 50 10 1e9
-let loop = -(v(irep) - v(senret)) / v(sense)
+let loop = -(v(irep) - v(lnasense)) / v(sense)
 let gain_db = db(loop)
 let phase_deg = 180 / pi * cph(loop)
 let phase_deg = phase_deg - 360 * (phase_deg[0] gt 90)
@@ -99,7 +80,7 @@ let replica_offset_mv = (v(irep) - v(vdsense)) * 1e3
 print vdsense_v replica_offset_mv
 
 ac dec 50 10 1e9
-let loop = -(v(irep) - v(senret)) / v(sense)
+let loop = -(v(irep) - v(lnasense)) / v(sense)
 let gain_db = db(loop)
 let phase_deg = 180 / pi * cph(loop)
 let phase_deg = phase_deg - 360 * (phase_deg[0] gt 90)
@@ -129,7 +110,7 @@ let replica_offset_mv = (v(irep) - v(vdsense)) * 1e3
 print vdsense_v replica_offset_mv
 
 ac dec 50 10 1e9
-let loop = -(v(irep) - v(senret)) / v(sense)
+let loop = -(v(irep) - v(lnasense)) / v(sense)
 let gain_db = db(loop)
 let phase_deg = 180 / pi * cph(loop)
 let phase_deg = phase_deg - 360 * (phase_deg[0] gt 90)

@@ -6,8 +6,10 @@ import os
 import sys
 from pathlib import Path
 
-from measure import (MeasureError, code_of, count_cycles, deck_params, error_pct, first_crossing, read_wrdata,
-                     settle_time, window_mean, worst_error_pct)
+import numpy as np
+
+from measure import (MeasureError, code_of, count_cycles, crossings, deck_params, error_pct, first_crossing,
+                     read_wrdata, settle_time, step_errors_lsb, window_mean, worst_error_pct, worst_signed)
 
 # ----------------------------------------------------------------------------
 # Targets
@@ -86,13 +88,16 @@ def calibrate(folder, vdd):
 
 
 def mirror(folder, vdd):
-    time, record = read_wrdata(folder / "mirror.txt", ["i(vio1)", "i(vio4)"])
+    time, record = read_wrdata(folder / "mirror.txt", [*OUTPUTS, "v(ical)"])
     start, stop = time[-1] - 1e-6, time[-1]
-    first = window_mean(time, record["i(vio1)"], start, stop)
-    last = window_mean(time, record["i(vio4)"], start, stop)
+    outputs = [window_mean(time, record[name], start, stop) for name in OUTPUTS]
+    ical = window_mean(time, record["v(ical)"], start, stop) / RCAL_OHM
+    first, last = outputs[0], outputs[-1]
     show("delta_pct", 200.0 * (first - last) / (first + last))
+    show("ical_delta_pct", error_pct(ical, sum(outputs) / len(outputs)))
     show("iout1_ua", first * 1e6)
     show("iout4_ua", last * 1e6)
+    show("ical_ua", ical * 1e6)
 
 
 ACTIVE_WINDOW = (8e-6, 11e-6)
@@ -108,6 +113,25 @@ def supply(folder, vdd):
     show("active_ua", (supplied[ACTIVE_WINDOW] - delivered) * 1e6)
     show("delivered_ua", delivered * 1e6)
     show("pd_na", supplied[POWERDOWN_WINDOW] * 1e9)
+
+
+# Power-down settles for 2 us before it is judged.
+PD_SETTLE = 2e-6
+
+
+def powerdown(folder, vdd):
+    names = ["v(pd)", "v(vg)", "i(viln)", "v(cmp)", "v(xcore.xcmp.ck)"]
+    time, record = read_wrdata(folder / "powerdown.txt", names)
+    sleep = first_crossing(time, record["v(pd)"], vdd / 2)
+    wake_up = first_crossing(time, record["v(pd)"], vdd / 2, rising=False, after=sleep)
+    asleep = (time > sleep + PD_SETTLE) & (time < wake_up)
+    if np.count_nonzero(asleep) < 2:
+        raise MeasureError("power-down is too short to judge")
+    edges = crossings(time, record["v(xcore.xcmp.ck)"], vdd / 2)
+    show("vg_pd_mv", np.max(np.abs(record["v(vg)"][asleep])) * 1e3)
+    show("ilna_pd_ua", window_mean(time, record["i(viln)"], sleep + PD_SETTLE, wake_up - 0.1e-6) * 1e6)
+    show("decisions_active", np.count_nonzero(edges < sleep))
+    show("decisions_pd", np.count_nonzero((edges > sleep) & (edges < wake_up)))
 
 
 WAKE_TOLERANCE = 0.01
@@ -129,11 +153,29 @@ def wake(folder, vdd):
         show(f"settle_{name}_us", moment * 1e6)
     show("code_before", code_at(time, record, sleep - 1e-6, vdd))
     show("code_after", code_at(time, record, time[-1], vdd))
+    show("code_change", code_at(time, record, time[-1], vdd) - code_at(time, record, sleep - 1e-6, vdd))
     show("lna_drain_pd_v", float(record["v(vdsense)"][time.searchsorted(wake_up) - 1]))
     print(f"slowest output: {slowest}")
 
 
-BENCHES = {"calibrate": calibrate, "mirror": mirror, "supply": supply, "wake": wake}
+CODES = 64
+
+
+def dac(folder, vdd):
+    codes, record = read_wrdata(folder / "dac.txt", ["it_ua"])
+    if not np.array_equal(codes, np.arange(CODES)):
+        raise MeasureError(f"the sweep holds codes {codes[0]:g} to {codes[-1]:g} in {len(codes)} steps, not 0 to 63")
+    levels = record["it_ua"]
+    worst, step = worst_signed(step_errors_lsb(levels))
+    show("step_error_lsb", worst)
+    show("step_error_code", step)
+    show("window", levels[-1] / levels[0])
+    show("it_code0_ua", levels[0])
+    show("it_midscale_ua", levels[CODES // 2])
+    show("it_code63_ua", levels[-1])
+
+
+BENCHES = {"calibrate": calibrate, "dac": dac, "powerdown": powerdown, "mirror": mirror, "supply": supply, "wake": wake}
 
 
 def main(argv):

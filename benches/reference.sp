@@ -13,20 +13,20 @@ VLS   vls  0 DC {vdd}
 VPDS  pds  0 DC {vdd} PWL(0 {vdd} 20u {vdd} 20.1u 0)
 RPD   pds  pd 10k
 CPD   pd   0 50f
-X1 vdda 0 pd ir ota cmp mir seabias_ref
+X1 vdda 0 pd ir ota cmp mir x x seabias_ref
 VAM   ir ird 0
-* DAC input diode: 40 units of W=1 L=4, and the gates of its other 112 units
-XLD   ird ird 0 0 sky130_fd_pr__nfet_01v8 W=1 L=4 mult=40 m=40
-XLG   0 ird 0 0 sky130_fd_pr__nfet_01v8 W=1 L=4 mult=112 m=112
+* DAC input diode: 80 units of W=2 L=8, and the gates of its other 113 units
+XLD   ird ird 0 0 sky130_fd_pr__nfet_01v8 W=2 L=8 mult=80 m=80
+XLG   0 ird 0 0 sky130_fd_pr__nfet_01v8 W=2 L=8 mult=113 m=113
 VA1   otad ota 0
 VA2   cmpd cmp 0
 VA3   mird mir 0
 * OTA bias diode, comparator bias diode, mirror cascode bias diode with the
-* gates of its twelve cascodes
+* gates of its 24 cascode fingers
 XL1   otad otad vls vls sky130_fd_pr__pfet_01v8 W=8 L=1
 XL2   cmpd cmpd vls vls sky130_fd_pr__pfet_01v8 W=10 L=1
-XL3   mird mird vls vls sky130_fd_pr__pfet_01v8 W=8 L=4
-XL3G  vls mird vls vls sky130_fd_pr__pfet_01v8 W=20 L=0.5 mult=12 m=12
+XL3   mird mird vls vls sky130_fd_pr__pfet_01v8 W=4 L=4
+XL3G  vls mird vls vls sky130_fd_pr__pfet_01v8 W=10 L=0.5 mult=24 m=24
 
 .control
 set num_threads=1

@@ -6,7 +6,7 @@
 .include lna.sp
 
 * power-down pulse, none by default
-.param pdstart=100u pdwidth=1u pdon=0
+.param pdstart=100u pdwidth=1u pdon=0 rcal=25k
 
 * supplies, IP and LNA apart
 VDDA vdda 0 pwl(0 0 1u {vdd})
@@ -27,7 +27,7 @@ CPIN clk 0 20f
 XDUT vdda 0 clk rst_n pd ical vrefcal vdsense vg iout1 iout2 iout3 iout4 done sat seabias
 
 * off-chip precision resistor with pad and board capacitance
-RCAL ical 0 25k
+RCAL ical 0 {rcal}
 CCAL ical 0 10p
 
 * loads

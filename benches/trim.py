@@ -8,11 +8,12 @@ import subprocess
 import sys
 from pathlib import Path
 
-from measure import MeasureError, error_pct
-from post import ICAL_TARGET, LNA_TARGET, RCAL_OHM
+from measure import MeasureError, error_pct, worst_signed
+from post import ICAL_TARGET, IOUT_TARGET, LNA_TARGET, RCAL_OHM
 
 ROOT = Path(__file__).resolve().parents[1]
 BITS = 6
+OUTPUTS = 4
 MIDSCALE = 1 << (BITS - 1)
 STROBE_AT = 200e-9
 DECIDE_AT = 390e-9
@@ -63,6 +64,8 @@ def control(vdd):
     lines += ["alterparam ch=1"]
     lines += trial("decf", threshold)
     lines += average("vfinal", "v(ical)") + average("ilna", "i(viln)")
+    for index in range(1, OUTPUTS + 1):
+        lines += average(f"iout{index}", f"i(vio{index})")
     lines += [".endc"]
     return "\n".join(lines)
 
@@ -93,7 +96,8 @@ def deck(script, header, netlist, reference=0.5):
 # Figures
 # ----------------------------------------------------------------------------
 
-NAMES = [*(f"dec{bit}" for bit in range(BITS)), "decf", "vpre", "vfinal", "ilna"]
+NAMES = [*(f"dec{bit}" for bit in range(BITS)), "decf", "vpre", "vfinal", "ilna",
+         *(f"iout{index}" for index in range(1, OUTPUTS + 1))]
 
 
 def read_log(text, names=NAMES):
@@ -120,12 +124,17 @@ def search_code(values, vdd):
 def figures(values, vdd):
     code = search_code(values, vdd)
     high = values["decf"] > vdd / 2
+    lna_error = error_pct(values["ilna"], LNA_TARGET)
+    iout_errors = [error_pct(values[f"iout{index}"], IOUT_TARGET) for index in range(1, OUTPUTS + 1)]
     return {
         "code": code,
         "sat": int(code == (1 << BITS) - 1 and not high or code == 0 and high),
         "pretrim_error_pct": error_pct(values["vpre"] / RCAL_OHM, ICAL_TARGET),
         "error_pct": error_pct(values["vfinal"] / RCAL_OHM, ICAL_TARGET),
-        "lna_error_pct": error_pct(values["ilna"], LNA_TARGET),
+        "iout_error_pct": worst_signed(iout_errors)[0],
+        "lna_error_pct": lna_error,
+        "lna_off_4pct": int(abs(lna_error) > 4),
+        "lna_off_10pct": int(abs(lna_error) > 10),
     }
 
 

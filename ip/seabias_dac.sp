@@ -7,7 +7,7 @@
 * ----------------------------------------------------------------------------
 
 .subckt seabias_dac_u1 D G S
-XM D G S S sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ 4 um2, 0.25 uA near weak inversion
+XM D G S S sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58    $ 16 um2, 3-sigma major-carry step under 0.5 LSB
 .ends seabias_dac_u1
 
 .subckt seabias_dac_u2 D G S
@@ -37,8 +37,8 @@ X2 D G S seabias_dac_u16
 
 * half unit, two units in series
 .subckt seabias_dac_half D G S
-XM1 D G M S sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM2 M G S S sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM1 D G M S sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM2 M G S S sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends seabias_dac_half
 
 * code buffer and switch, buffer supply cut in power-down
@@ -56,9 +56,10 @@ XMS  OUT BB D VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps
 
 .subckt seabias_dac VDDA VSSA PD IR IT B0 B1 B2 B3 B4 B5 HALF
 
-* input diode, 40 units for g = 2
-XD32 IR IR VSSA seabias_dac_u32
-XD8  IR IR VSSA seabias_dac_u8
+* input diode, 80 units for a midscale gain of 1
+XD32A IR IR VSSA seabias_dac_u32
+XD32B IR IR VSSA seabias_dac_u32
+XD16  IR IR VSSA seabias_dac_u16
 XMPD IR PD VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ grounds the gate line in PD
 
 * base, 48 units
@@ -85,8 +86,5 @@ XS4 VDDA VDDB VSSA B4   D4 IT seabias_dac_switch
 XS5 VDDA VDDB VSSA B5   D5 IT seabias_dac_switch
 XSH VDDA VDDB VSSA HALF DH IT seabias_dac_switch
 
-* wire loads
-CWR IR VSSA 30f
-CWT IT VSSA 30f
 
 .ends seabias_dac

@@ -2,51 +2,90 @@
 * seabias_mirror.sp  low-voltage cascode distribution mirror
 * ----------------------------------------------------------------------------
 
-.subckt seabias_mirror VDDA VSSA PD IT IBMIR ICAL IREP IOUT1 IOUT2 IOUT3 IOUT4
+* Every unit is two fingers of 27 by 2.7 um, 146 um2 for 0.75 % output sigma
+* at ss_cold, and its cascode two fingers of 10 by 0.5 um. The fingers are
+* separate instances, as they are drawn.
+
+.subckt seabias_mirror VDDA VSSA PD IT IR IBMIR ICAL IREP IOUT1 IOUT2 IOUT3 IOUT4
 
 * power-down inverter
 XMPDP PDB PD VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ logic level only
 XMPDN PDB PD VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ logic level only
 
 * cascode bias
-XMB1 IBMIR IBMIR VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58     $ VSG one overdrive above the cascodes at IBMIR
+XMB1 IBMIR IBMIR VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58       $ 50 mV above VDSAT for the units at ss_cold
 XMB2 IBMIR PDB VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58     $ PD lifts the cascode gates
 
 * gate line
 XMG1 IT PDB VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58       $ PD lifts the gate line
 
-* input unit, gate line taken from the cascode drain
-XMI  XI IT VDDA VDDA sky130_fd_pr__pfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58       $ 80 um2 for 0.75 % output sigma
-XCI  IT IBMIR XI VDDA sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58       $ low Vdsat cascode
+* Wake-up clamp. The gate line starts at VDDA after power-down and the DAC
+* alone pulls it down too slowly, so XMK1 dumps its charge into the DAC's
+* gate line IR until IT is a threshold above IR. In regulation IT sits at or
+* below IR plus 0.3 V and XMK1 is off.
+XMK1 IT IT K VSSA sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMK2 K PDB IR VSSA sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58            $ open in power-down, where IT is high and IR grounded
 
-* output units, each 20 uA
-XM1  X1 IT VDDA VDDA sky130_fd_pr__pfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58       $ ICAL
-XC1  ICAL IBMIR X1 VDDA sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XM2  X2 IT VDDA VDDA sky130_fd_pr__pfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58       $ IOUT1
-XC2  IOUT1 IBMIR X2 VDDA sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XM3  X3 IT VDDA VDDA sky130_fd_pr__pfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58       $ IOUT2
-XC3  IOUT2 IBMIR X3 VDDA sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XM4  X4 IT VDDA VDDA sky130_fd_pr__pfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58       $ IOUT3
-XC4  IOUT3 IBMIR X4 VDDA sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XM5  X5 IT VDDA VDDA sky130_fd_pr__pfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58       $ IOUT4
-XC5  IOUT4 IBMIR X5 VDDA sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* input, gate line taken from the cascode drain
+XMIA XI IT VDDA VDDA sky130_fd_pr__pfet_01v8 w=27 l=2.7 ad=7.83 as=7.83 pd=54.58 ps=54.58
+XMIB XI IT VDDA VDDA sky130_fd_pr__pfet_01v8 w=27 l=2.7 ad=7.83 as=7.83 pd=54.58 ps=54.58
+XCIA IT IBMIR XI VDDA sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XCIB IT IBMIR XI VDDA sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* ICAL
+XM1A X1 IT VDDA VDDA sky130_fd_pr__pfet_01v8 w=27 l=2.7 ad=7.83 as=7.83 pd=54.58 ps=54.58
+XM1B X1 IT VDDA VDDA sky130_fd_pr__pfet_01v8 w=27 l=2.7 ad=7.83 as=7.83 pd=54.58 ps=54.58
+XC1A ICAL IBMIR X1 VDDA sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XC1B ICAL IBMIR X1 VDDA sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* IOUT1
+XM2A X2 IT VDDA VDDA sky130_fd_pr__pfet_01v8 w=27 l=2.7 ad=7.83 as=7.83 pd=54.58 ps=54.58
+XM2B X2 IT VDDA VDDA sky130_fd_pr__pfet_01v8 w=27 l=2.7 ad=7.83 as=7.83 pd=54.58 ps=54.58
+XC2A IOUT1 IBMIR X2 VDDA sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XC2B IOUT1 IBMIR X2 VDDA sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* IOUT2
+XM3A X3 IT VDDA VDDA sky130_fd_pr__pfet_01v8 w=27 l=2.7 ad=7.83 as=7.83 pd=54.58 ps=54.58
+XM3B X3 IT VDDA VDDA sky130_fd_pr__pfet_01v8 w=27 l=2.7 ad=7.83 as=7.83 pd=54.58 ps=54.58
+XC3A IOUT2 IBMIR X3 VDDA sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XC3B IOUT2 IBMIR X3 VDDA sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* IOUT3
+XM4A X4 IT VDDA VDDA sky130_fd_pr__pfet_01v8 w=27 l=2.7 ad=7.83 as=7.83 pd=54.58 ps=54.58
+XM4B X4 IT VDDA VDDA sky130_fd_pr__pfet_01v8 w=27 l=2.7 ad=7.83 as=7.83 pd=54.58 ps=54.58
+XC4A IOUT3 IBMIR X4 VDDA sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XC4B IOUT3 IBMIR X4 VDDA sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* IOUT4
+XM5A X5 IT VDDA VDDA sky130_fd_pr__pfet_01v8 w=27 l=2.7 ad=7.83 as=7.83 pd=54.58 ps=54.58
+XM5B X5 IT VDDA VDDA sky130_fd_pr__pfet_01v8 w=27 l=2.7 ad=7.83 as=7.83 pd=54.58 ps=54.58
+XC5A IOUT4 IBMIR X5 VDDA sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XC5B IOUT4 IBMIR X5 VDDA sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * replica feed, six units
-XMR1 XR1 IT VDDA VDDA sky130_fd_pr__pfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XCR1 IREP IBMIR XR1 VDDA sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMR2 XR2 IT VDDA VDDA sky130_fd_pr__pfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XCR2 IREP IBMIR XR2 VDDA sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMR3 XR3 IT VDDA VDDA sky130_fd_pr__pfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XCR3 IREP IBMIR XR3 VDDA sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMR4 XR4 IT VDDA VDDA sky130_fd_pr__pfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XCR4 IREP IBMIR XR4 VDDA sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMR5 XR5 IT VDDA VDDA sky130_fd_pr__pfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XCR5 IREP IBMIR XR5 VDDA sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMR6 XR6 IT VDDA VDDA sky130_fd_pr__pfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XCR6 IREP IBMIR XR6 VDDA sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-
-* wire loads
-CWG  IT  VDDA 40f
-CWB  IBMIR VDDA 20f
+XMR1A XR1 IT VDDA VDDA sky130_fd_pr__pfet_01v8 w=27 l=2.7 ad=7.83 as=7.83 pd=54.58 ps=54.58
+XMR1B XR1 IT VDDA VDDA sky130_fd_pr__pfet_01v8 w=27 l=2.7 ad=7.83 as=7.83 pd=54.58 ps=54.58
+XCR1A IREP IBMIR XR1 VDDA sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XCR1B IREP IBMIR XR1 VDDA sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMR2A XR2 IT VDDA VDDA sky130_fd_pr__pfet_01v8 w=27 l=2.7 ad=7.83 as=7.83 pd=54.58 ps=54.58
+XMR2B XR2 IT VDDA VDDA sky130_fd_pr__pfet_01v8 w=27 l=2.7 ad=7.83 as=7.83 pd=54.58 ps=54.58
+XCR2A IREP IBMIR XR2 VDDA sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XCR2B IREP IBMIR XR2 VDDA sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMR3A XR3 IT VDDA VDDA sky130_fd_pr__pfet_01v8 w=27 l=2.7 ad=7.83 as=7.83 pd=54.58 ps=54.58
+XMR3B XR3 IT VDDA VDDA sky130_fd_pr__pfet_01v8 w=27 l=2.7 ad=7.83 as=7.83 pd=54.58 ps=54.58
+XCR3A IREP IBMIR XR3 VDDA sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XCR3B IREP IBMIR XR3 VDDA sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMR4A XR4 IT VDDA VDDA sky130_fd_pr__pfet_01v8 w=27 l=2.7 ad=7.83 as=7.83 pd=54.58 ps=54.58
+XMR4B XR4 IT VDDA VDDA sky130_fd_pr__pfet_01v8 w=27 l=2.7 ad=7.83 as=7.83 pd=54.58 ps=54.58
+XCR4A IREP IBMIR XR4 VDDA sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XCR4B IREP IBMIR XR4 VDDA sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMR5A XR5 IT VDDA VDDA sky130_fd_pr__pfet_01v8 w=27 l=2.7 ad=7.83 as=7.83 pd=54.58 ps=54.58
+XMR5B XR5 IT VDDA VDDA sky130_fd_pr__pfet_01v8 w=27 l=2.7 ad=7.83 as=7.83 pd=54.58 ps=54.58
+XCR5A IREP IBMIR XR5 VDDA sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XCR5B IREP IBMIR XR5 VDDA sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMR6A XR6 IT VDDA VDDA sky130_fd_pr__pfet_01v8 w=27 l=2.7 ad=7.83 as=7.83 pd=54.58 ps=54.58
+XMR6B XR6 IT VDDA VDDA sky130_fd_pr__pfet_01v8 w=27 l=2.7 ad=7.83 as=7.83 pd=54.58 ps=54.58
+XCR6A IREP IBMIR XR6 VDDA sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XCR6B IREP IBMIR XR6 VDDA sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 .ends seabias_mirror

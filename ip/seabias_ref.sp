@@ -2,13 +2,16 @@
 * seabias_ref.sp  beta-multiplier reference with CTAT term and start-up
 * ----------------------------------------------------------------------------
 
-* I_R = 2 (dVGS(MN1, MN2) / R1 + VGS(MNA) / R2). Both terms sit on res_high_po,
+* I_R = 4 (dVGS(MN1, MN2) / R1 + VGS(MNA) / R2). Both terms sit on res_high_po,
 * so the sum is flat from 0 to 85 C and its corner spread is mostly the sheet
 * resistance. The PMOS are low-Vt, since a standard pfet_01v8 diode over the
 * NMOS diode does not fit in 1.62 V at ss_cold. Their sources hang on VDDI,
 * which a standard-Vt header opens in power-down to keep their leakage out.
 
-.subckt seabias_ref VDDA VSSA PD IR IBOTA IBCMP IBMIR
+.subckt seabias_ref VDDA VSSA PD IR IBOTA IBCMP IBMIR X XG
+
+* X and MNA's gate are separate ports, joined one level up, so that the CTAT
+* loop can be broken outside the drawn block.
 
 * power-down inverter
 XMI1 PDB PD VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -26,16 +29,68 @@ XMP2  VP VP VDDI VDDA sky130_fd_pr__pfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.5
 XMN1  VN VN VSSA VSSA sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58             $ W/L 10, near weak inversion at 5 uA
 XMN2C VP Y  C2   VSSA sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58             $ holds VDS(MN2) off VDDA
 XMN2  C2 VN VR   VSSA sky130_fd_pr__nfet_01v8 w=20 l=2 mult=8 m=8 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ K = 8, n VT ln 8 across R1
-XR1   VR VSSA VSSA sky130_fd_pr__res_high_po w=0.69 l=77.5                                         $ about 35 kohm for 2 uA of PTAT
+
+* R1, eight strips in series
+XR1_1  VR     R1_1   VSSA sky130_fd_pr__res_high_po w=0.69 l=8.65              $ 36.8 kohm with the heads, 2 uA of PTAT
+XR1_2  R1_1   R1_2   VSSA sky130_fd_pr__res_high_po w=0.69 l=8.65
+XR1_3  R1_2   R1_3   VSSA sky130_fd_pr__res_high_po w=0.69 l=8.65
+XR1_4  R1_3   R1_4   VSSA sky130_fd_pr__res_high_po w=0.69 l=8.65
+XR1_5  R1_4   R1_5   VSSA sky130_fd_pr__res_high_po w=0.69 l=8.65
+XR1_6  R1_5   R1_6   VSSA sky130_fd_pr__res_high_po w=0.69 l=8.65
+XR1_7  R1_6   R1_7   VSSA sky130_fd_pr__res_high_po w=0.69 l=8.65
+XR1_8  R1_7   VSSA   VSSA sky130_fd_pr__res_high_po w=0.69 l=8.65
 
 * ----------------------------------------------------------------------------
 * CTAT term, VGS(MNA) across R2
 * ----------------------------------------------------------------------------
 
 XMP3 Y  VP VDDI VDDA sky130_fd_pr__pfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMNA Y  X  VSSA VSSA sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58              $ VGS sets the CTAT current
+XMNA Y  XG VSSA VSSA sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58              $ VGS sets the CTAT current
 XMNB VS Y  X    VSSA sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58              $ closes the loop, passes VGS/R2 to the sum
-XR2  X  VSSA VSSA sky130_fd_pr__res_high_po w=0.69 l=396.5                                         $ about 180 kohm, CTAT weight for a flat sum
+XCY  VSSA Y VSSA VSSA sky130_fd_pr__nfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58            $ 0.2 pF, dominant pole of the CTAT loop
+
+* R2, 41 strips of the same length
+XR2_1  X      R2_1   VSSA sky130_fd_pr__res_high_po w=0.69 l=8.65              $ 189 kohm, CTAT weight for a flat sum
+XR2_2  R2_1   R2_2   VSSA sky130_fd_pr__res_high_po w=0.69 l=8.65
+XR2_3  R2_2   R2_3   VSSA sky130_fd_pr__res_high_po w=0.69 l=8.65
+XR2_4  R2_3   R2_4   VSSA sky130_fd_pr__res_high_po w=0.69 l=8.65
+XR2_5  R2_4   R2_5   VSSA sky130_fd_pr__res_high_po w=0.69 l=8.65
+XR2_6  R2_5   R2_6   VSSA sky130_fd_pr__res_high_po w=0.69 l=8.65
+XR2_7  R2_6   R2_7   VSSA sky130_fd_pr__res_high_po w=0.69 l=8.65
+XR2_8  R2_7   R2_8   VSSA sky130_fd_pr__res_high_po w=0.69 l=8.65
+XR2_9  R2_8   R2_9   VSSA sky130_fd_pr__res_high_po w=0.69 l=8.65
+XR2_10 R2_9   R2_10  VSSA sky130_fd_pr__res_high_po w=0.69 l=8.65
+XR2_11 R2_10  R2_11  VSSA sky130_fd_pr__res_high_po w=0.69 l=8.65
+XR2_12 R2_11  R2_12  VSSA sky130_fd_pr__res_high_po w=0.69 l=8.65
+XR2_13 R2_12  R2_13  VSSA sky130_fd_pr__res_high_po w=0.69 l=8.65
+XR2_14 R2_13  R2_14  VSSA sky130_fd_pr__res_high_po w=0.69 l=8.65
+XR2_15 R2_14  R2_15  VSSA sky130_fd_pr__res_high_po w=0.69 l=8.65
+XR2_16 R2_15  R2_16  VSSA sky130_fd_pr__res_high_po w=0.69 l=8.65
+XR2_17 R2_16  R2_17  VSSA sky130_fd_pr__res_high_po w=0.69 l=8.65
+XR2_18 R2_17  R2_18  VSSA sky130_fd_pr__res_high_po w=0.69 l=8.65
+XR2_19 R2_18  R2_19  VSSA sky130_fd_pr__res_high_po w=0.69 l=8.65
+XR2_20 R2_19  R2_20  VSSA sky130_fd_pr__res_high_po w=0.69 l=8.65
+XR2_21 R2_20  R2_21  VSSA sky130_fd_pr__res_high_po w=0.69 l=8.65
+XR2_22 R2_21  R2_22  VSSA sky130_fd_pr__res_high_po w=0.69 l=8.65
+XR2_23 R2_22  R2_23  VSSA sky130_fd_pr__res_high_po w=0.69 l=8.65
+XR2_24 R2_23  R2_24  VSSA sky130_fd_pr__res_high_po w=0.69 l=8.65
+XR2_25 R2_24  R2_25  VSSA sky130_fd_pr__res_high_po w=0.69 l=8.65
+XR2_26 R2_25  R2_26  VSSA sky130_fd_pr__res_high_po w=0.69 l=8.65
+XR2_27 R2_26  R2_27  VSSA sky130_fd_pr__res_high_po w=0.69 l=8.65
+XR2_28 R2_27  R2_28  VSSA sky130_fd_pr__res_high_po w=0.69 l=8.65
+XR2_29 R2_28  R2_29  VSSA sky130_fd_pr__res_high_po w=0.69 l=8.65
+XR2_30 R2_29  R2_30  VSSA sky130_fd_pr__res_high_po w=0.69 l=8.65
+XR2_31 R2_30  R2_31  VSSA sky130_fd_pr__res_high_po w=0.69 l=8.65
+XR2_32 R2_31  R2_32  VSSA sky130_fd_pr__res_high_po w=0.69 l=8.65
+XR2_33 R2_32  R2_33  VSSA sky130_fd_pr__res_high_po w=0.69 l=8.65
+XR2_34 R2_33  R2_34  VSSA sky130_fd_pr__res_high_po w=0.69 l=8.65
+XR2_35 R2_34  R2_35  VSSA sky130_fd_pr__res_high_po w=0.69 l=8.65
+XR2_36 R2_35  R2_36  VSSA sky130_fd_pr__res_high_po w=0.69 l=8.65
+XR2_37 R2_36  R2_37  VSSA sky130_fd_pr__res_high_po w=0.69 l=8.65
+XR2_38 R2_37  R2_38  VSSA sky130_fd_pr__res_high_po w=0.69 l=8.65
+XR2_39 R2_38  R2_39  VSSA sky130_fd_pr__res_high_po w=0.69 l=8.65
+XR2_40 R2_39  R2_40  VSSA sky130_fd_pr__res_high_po w=0.69 l=8.65
+XR2_41 R2_40  VSSA   VSSA sky130_fd_pr__res_high_po w=0.69 l=8.65
 
 * ----------------------------------------------------------------------------
 * Sum and outputs
@@ -45,7 +100,7 @@ XMN4C VS Y  C4   VSSA sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps
 XMN4  C4 VN VSSA VSSA sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58             $ PTAT copy into the sum
 XMPS  VS VS VDDI VDDA sky130_fd_pr__pfet_01v8_lvt w=20 l=4 mult=2 m=2 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ sum diode, I_R / 2
 
-XMPIR IR    VS  VDDI VDDA sky130_fd_pr__pfet_01v8_lvt w=20 l=4 mult=4 m=4 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ I_R into the DAC
+XMPIR IR    VS  VDDI VDDA sky130_fd_pr__pfet_01v8_lvt w=20 l=4 mult=8 m=8 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ 20 uA into the DAC
 XMP5  VND   VS  VDDI VDDA sky130_fd_pr__pfet_01v8_lvt w=20 l=4 mult=2 m=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMND  VND   VND VSSA VSSA sky130_fd_pr__nfet_01v8 w=10 l=4 mult=2 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58       $ sink gate line
 XMO1  IBOTA VND VSSA VSSA sky130_fd_pr__nfet_01v8 w=10 l=4 mult=2 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58       $ I_R / 2 each
@@ -82,10 +137,5 @@ XPD4 VS  PD VDDI VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42
 XPD5 VND PD VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XPD6 H   PD VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* wire loads
-CWP VP  VDDA 10f
-CWN VN  VSSA 10f
-CWS VS  VDDA 10f
-CWD VND VSSA 10f
 
 .ends seabias_ref

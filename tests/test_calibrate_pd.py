@@ -4,6 +4,7 @@
 
 import pytest
 
+import boot
 import calibrate_pd
 
 
@@ -19,7 +20,8 @@ def test_pulse_lies_inside_the_msb_trial():
 
 @pytest.mark.parametrize("on", [0, 1])
 def test_deck_switches_the_pulse(on):
-    text = calibrate_pd.deck("case", on, "header.spice", "cells.spice", "logic.sp")
+    text = boot.deck("case", calibrate_pd.pulse(on), "header.spice", "cells.spice", "logic.sp", 50e-6)
     assert f"pdon={on}" in text
     assert "wrdata case.txt" in text
     assert text.index('"header.spice"') < text.index('"cells.spice"') < text.index('"logic.sp"')
+    assert text.index("top_rig.sp") < text.index(".param pdstart")

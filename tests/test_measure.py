@@ -102,6 +102,35 @@ def test_worst_error_needs_targets():
         measure.worst_error_pct({"iout1": 1.0}, {"iout2": 1.0})
 
 
+# ----------------------------------------------------------------------------
+# DAC steps
+# ----------------------------------------------------------------------------
+
+def test_step_errors_of_a_missing_unit():
+    levels = np.arange(8, dtype=float)
+    levels[4:] -= 0.7
+    errors = measure.step_errors_lsb(levels)
+    lsb = 6.3 / 7
+    assert errors[3] == pytest.approx(0.3 / lsb - 1)
+    assert errors[0] == pytest.approx(1 / lsb - 1)
+
+
+def test_step_errors_of_falling_levels_fail():
+    with pytest.raises(MeasureError):
+        measure.step_errors_lsb([3.0, 2.0, 1.0])
+
+
+@pytest.mark.parametrize("values, worst, index", [([0.1, -0.4, 0.3], -0.4, 1), ([-0.1, 0.4, -0.3], 0.4, 1)])
+def test_worst_signed_in_both_orders(values, worst, index):
+    assert measure.worst_signed(values) == (pytest.approx(worst), index)
+    assert measure.worst_signed(values[::-1]) == (pytest.approx(worst), len(values) - 1 - index)
+
+
+def test_worst_signed_needs_values():
+    with pytest.raises(MeasureError):
+        measure.worst_signed([])
+
+
 def test_code_from_bits():
     assert measure.code_of([1.8, 0, 1.8, 0, 1.8, 0], 1.8) == 21
     assert measure.code_of([0, 0, 0, 0, 0, 1.8], 1.8) == 32

@@ -39,9 +39,41 @@ def bits(code, length):
 @pytest.mark.parametrize("first, last, delta", [(20.2e-6, 19.8e-6, 2.0), (19.8e-6, 20.2e-6, -2.0)])
 def test_mirror_delta(tmp_path, capsys, first, last, delta):
     time = np.linspace(0, 6e-6, 601)
-    write(tmp_path / "mirror.txt", time, {"i(vio1)": np.full_like(time, first), "i(vio4)": np.full_like(time, last)})
+    outputs = {name: np.full_like(time, 20e-6) for name in post.OUTPUTS}
+    outputs["i(vio1)"] = np.full_like(time, first)
+    outputs["i(vio4)"] = np.full_like(time, last)
+    write(tmp_path / "mirror.txt", time, {**outputs, "v(ical)": np.full_like(time, 0.5)})
     post.mirror(tmp_path, VDD)
     assert figures(capsys)["delta_pct"] == pytest.approx(delta)
+
+
+@pytest.mark.parametrize("ical, delta", [(0.505, 1.0), (0.495, -1.0)])
+def test_mirror_ical_against_outputs(tmp_path, capsys, ical, delta):
+    time = np.linspace(0, 6e-6, 601)
+    outputs = {name: np.full_like(time, 20e-6) for name in post.OUTPUTS}
+    write(tmp_path / "mirror.txt", time, {**outputs, "v(ical)": np.full_like(time, ical)})
+    post.mirror(tmp_path, VDD)
+    assert figures(capsys)["ical_delta_pct"] == pytest.approx(delta)
+
+
+def test_dac_step_and_window(tmp_path, capsys):
+    codes = np.arange(64, dtype=float)
+    levels = 12.0 + 0.25 * codes
+    levels[32:] -= 0.1
+    write(tmp_path / "dac.txt", codes, {"it_ua": levels})
+    post.dac(tmp_path, VDD)
+    found = figures(capsys)
+    lsb = (levels[-1] - levels[0]) / 63
+    assert found["step_error_lsb"] == pytest.approx(0.15 / lsb - 1, rel=1e-5)
+    assert found["step_error_code"] == 31
+    assert found["window"] == pytest.approx(levels[-1] / 12.0, rel=1e-5)
+
+
+def test_dac_needs_every_code(tmp_path):
+    codes = np.arange(32, dtype=float)
+    write(tmp_path / "dac.txt", codes, {"it_ua": 12.0 + codes})
+    with pytest.raises(MeasureError):
+        post.dac(tmp_path, VDD)
 
 
 def test_supply_excludes_delivered_current(tmp_path, capsys):
@@ -137,3 +169,57 @@ def test_wake_to_a_wrong_level_never_settles(tmp_path, capsys):
     write(tmp_path / "wake.txt", *wake_record(lna_final=0.95))
     post.wake(tmp_path, VDD)
     assert figures(capsys)["settle_us"] > 5.0
+
+
+@pytest.mark.parametrize("after, change", [(22, 1), (20, -1)])
+def test_wake_code_change_sign(tmp_path, capsys, after, change):
+    time, columns = wake_record()
+    late = bits(after, len(time))
+    for name in late:
+        columns[name] = np.where(time > 60e-6, late[name], columns[name])
+    write(tmp_path / "wake.txt", time, columns)
+    post.wake(tmp_path, VDD)
+    assert figures(capsys)["code_change"] == change
+
+
+# ----------------------------------------------------------------------------
+# Power-down
+# ----------------------------------------------------------------------------
+
+def powerdown_record(pd_edges=(), vg_pd=0.0):
+    time = np.arange(0, 34e-6, 5e-9)
+    asleep = (time > 10e-6) & (time < 30e-6)
+    strobes = (np.mod(time, 1e-6) > 0.5e-6) & ~asleep
+    for edge in pd_edges:
+        strobes |= (time > edge) & (time < edge + 0.2e-6)
+    columns = {
+        "v(pd)": np.where(asleep, VDD, 0.0),
+        "v(vg)": np.where(asleep, vg_pd, 0.7),
+        "i(viln)": np.where(asleep, 1e-9, 1.9e-3),
+        "v(cmp)": np.zeros_like(time),
+        "v(xcore.xcmp.ck)": np.where(strobes, VDD, 0.0),
+    }
+    return time, columns
+
+
+def test_powerdown_gated_comparator(tmp_path, capsys):
+    write(tmp_path / "powerdown.txt", *powerdown_record(vg_pd=-4e-3))
+    post.powerdown(tmp_path, VDD)
+    found = figures(capsys)
+    assert found["vg_pd_mv"] == pytest.approx(4.0)
+    assert found["decisions_pd"] == 0
+    assert found["decisions_active"] == 10
+    assert found["ilna_pd_ua"] == pytest.approx(1e-3)
+
+
+def test_powerdown_counts_a_leaking_strobe(tmp_path, capsys):
+    write(tmp_path / "powerdown.txt", *powerdown_record(pd_edges=(15.3e-6, 21.3e-6), vg_pd=0.02))
+    post.powerdown(tmp_path, VDD)
+    found = figures(capsys)
+    assert found["decisions_pd"] == 2
+    assert found["vg_pd_mv"] == pytest.approx(20.0)
+
+
+def test_powerdown_needs_its_record(tmp_path):
+    with pytest.raises(MeasureError):
+        post.powerdown(tmp_path, VDD)

@@ -23,7 +23,13 @@ dec0                =  3.000000e-06
 decf                =  1.799000e+00
 vfinal              =  5.050000e-01 from=  2.900000e-07 to=  4.000000e-07
 ilna                =  {ilna} from=  2.900000e-07 to=  4.000000e-07
+iout1               =  2.010000e-05 from=  2.900000e-07 to=  4.000000e-07
+iout2               =  1.960000e-05 from=  2.900000e-07 to=  4.000000e-07
+iout3               =  2.030000e-05 from=  2.900000e-07 to=  4.000000e-07
+iout4               =  2.000000e-05 from=  2.900000e-07 to=  4.000000e-07
 """
+
+WITHOUT_VPRE = "".join(line for line in LOG.splitlines(keepends=True) if not line.startswith("vpre"))
 
 
 def test_search_runs_msb_first_then_half():
@@ -44,6 +50,28 @@ def test_figures_of_a_known_log():
     assert found["pretrim_error_pct"] == pytest.approx(-12.0)
     assert found["error_pct"] == pytest.approx(1.0)
     assert found["lna_error_pct"] == pytest.approx(-10.0)
+    assert found["iout_error_pct"] == pytest.approx(-2.0)
+    assert found["lna_off_4pct"] == 1
+    assert found["lna_off_10pct"] == 0
+
+
+OUTPUTS = {f"iout{index}": 20e-6 for index in range(1, 5)}
+
+
+@pytest.mark.parametrize("outputs, worst", [((20.5e-6, 19.7e-6), 2.5), ((19.5e-6, 20.3e-6), -2.5)])
+def test_worst_output_in_both_orders(outputs, worst):
+    values = {**decisions(21), "decf": 0.0, "vpre": 0.5, "vfinal": 0.5, "ilna": LNA_TARGET, **OUTPUTS}
+    values["iout1"], values["iout4"] = outputs
+    assert trim.figures(values, 1.8)["iout_error_pct"] == pytest.approx(worst)
+    values["iout1"], values["iout4"] = outputs[::-1]
+    assert trim.figures(values, 1.8)["iout_error_pct"] == pytest.approx(worst)
+
+
+@pytest.mark.parametrize("error, off4, off10", [(3.9, 0, 0), (-4.1, 1, 0), (10.5, 1, 1), (-10.5, 1, 1)])
+def test_lna_fractions(error, off4, off10):
+    values = {**decisions(21), "decf": 0.0, "vpre": 0.5, "vfinal": 0.5, "ilna": LNA_TARGET * (1 + error / 100), **OUTPUTS}
+    found = trim.figures(values, 1.8)
+    assert (found["lna_off_4pct"], found["lna_off_10pct"]) == (off4, off10)
 
 
 def decisions(code):
@@ -57,7 +85,7 @@ def test_search_code(code):
 
 @pytest.mark.parametrize("code, decision, sat", [(63, 0.0, 1), (63, 1.8, 0), (0, 1.8, 1), (0, 0.0, 0), (21, 0.0, 0)])
 def test_saturation(code, decision, sat):
-    values = {**decisions(code), "decf": decision, "vpre": 0.5, "vfinal": 0.5, "ilna": LNA_TARGET}
+    values = {**decisions(code), "decf": decision, "vpre": 0.5, "vfinal": 0.5, "ilna": LNA_TARGET, **OUTPUTS}
     assert trim.figures(values, 1.8)["sat"] == sat
 
 
@@ -65,7 +93,7 @@ def test_saturation(code, decision, sat):
     "",
     LOG.format(ilna="nan"),
     LOG.format(ilna="failed"),
-    LOG.replace("vpre = 4.400000e-01\n", ""),
+    WITHOUT_VPRE.format(ilna=1e-3),
     LOG.format(ilna=1e-3) + "dec3 = 1.8\n",
 ])
 def test_garbled_logs_fail(text):
@@ -74,7 +102,7 @@ def test_garbled_logs_fail(text):
 
 
 def test_missing_decision_fails():
-    values = {**decisions(21), "decf": 0.0, "vpre": 0.5, "vfinal": 0.5, "ilna": LNA_TARGET}
+    values = {**decisions(21), "decf": 0.0, "vpre": 0.5, "vfinal": 0.5, "ilna": LNA_TARGET, **OUTPUTS}
     del values["dec2"]
     with pytest.raises(KeyError):
         trim.figures(values, 1.8)
