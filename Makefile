@@ -4,7 +4,7 @@
 
 BUILD := build
 
-.PHONY: all cosim calibrate test pytest signoff clean
+.PHONY: all cosim calibrate test pytest signoff layout layout-png crossings clean
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -14,7 +14,7 @@ all: cosim calibrate
 # Main job, the calibration bench at the typical corner
 # ----------------------------------------------------------------------------
 
-calibrate: cosim
+calibrate: cosim layout
 	signoff sim signoff/seabias.toml calibrate --corner tt
 
 # ----------------------------------------------------------------------------
@@ -26,11 +26,54 @@ test: pytest signoff
 pytest: cosim
 	python3 -m pytest -q tests
 
-signoff: cosim
+signoff: cosim layout
 	@for config in $(CONFIGS); do \
 	    echo "signoff run $$config"; \
 	    signoff run $$config || exit 1; \
 	done
+
+# ----------------------------------------------------------------------------
+# Corner crossings, outside CI
+# ----------------------------------------------------------------------------
+
+# Each crossing is a corner and a value moved off it; the passives' crossings
+# are corners of their own in crossings/seabias_crossings.toml.
+CROSSING_CONFIG  := crossings/seabias_crossings.toml
+CROSSING_BENCHES := startup reference refloop dac mirror comparator ota powerdown supply calibrate
+CROSSINGS        := ss_cold@vdd=1.98 ff_hot@vdd=1.62 ff_rc_high ss_rc_low
+CROSSING_DIR     := $(BUILD)/crossings
+
+crossings: cosim layout
+	rm -rf $(CROSSING_DIR)
+	mkdir -p $(CROSSING_DIR)
+	@for crossing in $(CROSSINGS); do \
+	    corner=$${crossing%%@*}; at=$${crossing#$$corner}; at=$${at#@}; \
+	    for bench in $(CROSSING_BENCHES); do \
+	        log=$(CROSSING_DIR)/$$bench.$$corner$${at:+.$$at}.log; \
+	        echo "$$bench at $$corner $$at"; \
+	        signoff sim $(CROSSING_CONFIG) $$bench --corner $$corner --samples 0 $${at:+--at $$at} >$$log 2>&1 \
+	            || echo "$$bench at $$corner $$at: signoff sim exited with $$?" >>$$log; \
+	    done; \
+	done
+	grep -h "^row \|exited with" $(CROSSING_DIR)/*.log | sort >$(CROSSING_DIR)/summary.txt
+	cat $(CROSSING_DIR)/summary.txt
+
+# ----------------------------------------------------------------------------
+# Layout of the analog blocks
+# ----------------------------------------------------------------------------
+
+GDS_DIR      := $(BUILD)/gds
+LAYOUT_CELLS := seabias_ref seabias_dac seabias_mirror
+LAYOUT_GDS   := $(LAYOUT_CELLS:%=$(GDS_DIR)/%.gds)
+
+layout: $(LAYOUT_GDS)
+
+$(LAYOUT_GDS) &: layout/seabias_core.py
+	python3 layout/seabias_core.py $(GDS_DIR)
+
+# pictures of the blocks for the datasheet, committed
+layout-png: layout
+	python3 layout/layout_png.py $(GDS_DIR) doc $(LAYOUT_CELLS)
 
 # ----------------------------------------------------------------------------
 # d_cosim library of the SAR logic
