@@ -5,7 +5,7 @@ seabias design review
 1. Findings
 ===========
 
-The plan was reviewed against the specification before design work, by hand calculation with concrete failing cases. A second reading of the plan added the cases G1 to G3. The table below gives each finding, its severity, the fix or the reason for none, and the bench that covers it. Every run named here was made with ``signoff sim`` on the schematic.
+The plan was reviewed against the specification before design work, by hand calculation with concrete failing cases. A second reading of the plan added the cases G1 to G3, and a review of the first cut and of the revised plan added R11 to R26. The table below gives each finding, its severity, the fix or the reason for none, and the bench that covers it. Unless a row says otherwise, its figures come from `signoff run signoff/seabias.toml` with the reference, the DAC and the mirror extracted from their layouts and the comparator and OTA as schematic.
 
 .. list-table::
    :header-rows: 1
@@ -20,69 +20,151 @@ The plan was reviewed against the specification before design work, by hand calc
      - The replica, a common-source stage of gain 10 to 30, inside a separate two-stage loop needs 30 to 180 pF of Miller capacitance, so VG slews for 2 to 12 us on wake-up, or oscillates with a practical 5 pF.
      - high
      - The replica is the OTA's second stage, with a 2 pF Miller capacitor from its drain to VG.
-     - ota bench at tt, ss_cold and ff_hot with VDSENSE at 0.3 V, at the LNA's own level and at VDDA - 0.95 V (worst 60.5 deg at ss_cold). wake bench from VG = 0 at all three corners. Both exist.
+     - ota bench in the whole chain with VDSENSE at 0.3 V, at the LNA's own level and at VDDA - 0.95 V: worst 60.9 deg at ss_cold. wake bench from VG = 0 at all three corners.
    * - R2
      - The bench LNA fed from VDDA put over 1 mA into active_ua and its leakage into pd_na.
      - high
      - The LNA has its own bench supply, and the supply bench measures the IP's VDDA source only.
-     - supply bench with the LNA doubled (rows active_current_double_lna and powerdown_current_double_lna): 227.15 against 227.16 uA at tt, 2.18 against 2.15 nA at ff_hot; the 0.03 nA difference was not traced. Exists.
+     - supply bench with the LNA doubled (rows active_current_double_lna and powerdown_current_double_lna): 237.04 against 237.04 uA at tt, 3.26 against 3.24 nA at ff_hot; the 0.03 nA difference was not traced.
    * - R3
      - A search that keeps the largest code below target truncates, so the error reaches a whole LSB (1.9% at ff_hot), and SAT at code 0 was ambiguous.
      - high
      - A half-unit DAC cell, off during the search and on after DONE; SAT from a final check at the chosen code.
-     - calibrate and trim benches with HALF. trim_half bench at tt, threshold 0.3 and 0.7 LSB above codes 3 and 60: the search returns the code c in all four cases and the output lies 0.17 LSB above or 0.23 LSB below the threshold. Exists.
+     - calibrate and trim benches with HALF. trim_half bench at tt, threshold 0.3 and 0.7 LSB above codes 3 and 60: the search returns the code c in all four cases and the output lies 0.18 LSB above or 0.22 LSB below the threshold.
    * - R4
      - A replica of one or two minimum-length fingers has a threshold sigma of 10 to 55 mV, so the LNA current's sigma is 10 to 30%.
      - high
      - The unit finger is fixed by the density bench, I_REP is six 20 uA units (120 uA), and the LNA current's sigma is reported.
-     - trim bench, lna_error_pct over 16 samples: sigma 7.8% (tt), 8.0% (ss_cold), 7.9% (ff_hot). Exists.
+     - trim bench, lna_error_pct over 16 samples: sigma 11.4% (tt), 11.8% (ss_cold), 11.6% (ff_hot).
    * - R5
      - A PD pulse between clock edges in the MSB trial was missed, and a wrong code latched with DONE high.
      - high
      - RST_N asserts asynchronously and releases through two flip-flops, PD sets a restart flag asynchronously before DONE, and every restart repeats the 8-cycle wait.
-     - calibrate_pd bench at tt, 0.3 us pulse at 13.7 us: code 32 as in the clean boot, DONE after 42 cycles. Exists. The sweep of the pulse over every cycle and the Icarus reset test with CLK stopped belong to the logic bench, not built yet.
+     - calibrate_pd bench at tt, 0.3 us pulse at 13.7 us: code 32 as in the clean boot. The sweep of the pulse over every cycle and the Icarus reset test with CLK stopped belong to the logic bench, not built yet.
    * - R6
      - A PTAT/R reference drifts +15% at 85 C and -8% at 0 C after calibration at 27 C.
      - medium
      - A CTAT term (VGS/R on a second res_high_po) summed into I_R.
-     - reference bench: drift from 0 to 85 C within 0.3% at all three corners, spread of I_R 1.32:1. Exists. The model's drift row is not built yet.
+     - reference bench on the extracted reference: drift from 0 to 85 C within 0.8% peak to peak at all three corners, spread of I_R 1.32:1. The model's drift row is not built yet.
    * - R7
      - A low-Vt PMOS pair at VDSENSE = 0.9 V leaves under 0.1 V across its tail at ss_cold.
      - medium
      - VDSENSE runs from 0.3 V to VDDA - 0.95 V, proven at ss_cold.
-     - ota bench at ss_cold with VDSENSE at 0.30 and 0.67 V. Exists.
+     - ota bench at ss_cold with VDSENSE at 0.30 and 0.67 V.
    * - R8
      - Sampled calibration transients at every corner overrun the 30-minute CI budget.
      - medium
      - Sampled trim rows come from the DC trim search, the d_cosim calibration runs once at each corner, active current from a short transient.
-     - the timed CI runs recorded in the README: 194 s and 253 s on 8 cores. Exists.
+     - the timed CI run recorded in the README.
    * - R9
      - A low-Vt comparator pair needs 386 um2 per device for 1 mV sigma, against 69 um2 for a standard pfet_01v8.
      - low
      - Not taken. At ss_cold a standard pfet_01v8 needs about 1.1 V of source-gate voltage, which leaves nothing across the tail with the inputs at 0.5 V and 1.62 V. The pair is low-Vt at 200 um2 each, and the tail and bias stay standard devices.
-     - comparator bench: tail headroom 0.217 V at ss_cold (row comparator_headroom, at least 0.15 V), offset sigma 1.54 mV over 30 samples at tt. Exists.
+     - comparator bench biased from the reference: tail headroom 0.228 V at ss_cold (row comparator_headroom, at least 0.15 V), offset sigma 1.30 mV over 30 samples at tt.
    * - R10
      - A 2 MHz crossover at 45 deg settles to 1% in 0.75 us, not 0.4 us.
      - low
      - The loop is designed for 60 deg.
-     - ota bench (at least 60.5 deg) and wake bench at every corner. Exists.
+     - ota bench (at least 60.9 deg) and wake bench at every corner.
    * - G1
      - After a long power-down at ss_cold the LNA's drain drifts to about 1 V through its cascode and I_REP pulls the replica drain to VDDA, so a PMOS first stage has no current left to raise VG.
      - high
      - An nfet_01v8_lvt source follower from the replica drain to VG, behind a PD switch, charges VG while the drain is far above it and is off in regulation.
-     - wake bench after 40 us of power-down, LNA drain at 1.01 V (tt), 0.85 V (ss_cold) and 1.12 V (ff_hot) when PD falls (row wake_drain_drift). Exists.
+     - wake bench after 40 us of power-down, LNA drain at 1.01 V (tt), 0.85 V (ss_cold) and 1.12 V (ff_hot) when PD falls (row wake_drain_drift).
    * - G2
      - A settling time taken on VG, or against the final value of the same wake-up, passes while the LNA current is several percent off or zero.
      - high
      - settle_us is taken on the LNA drain current, ICAL and IOUT1 to IOUT4, each against its settled value before power-down at the same code. A signal still outside its band at the end of the record reads as the whole record.
-     - wake bench and tests/test_post.py (a wake-up to a level 5% off never settles). Exists.
+     - wake bench and tests/test_post.py (a wake-up to a level 5% off never settles).
    * - G3
      - I_REP was 20 uA in the mirror but up to 120 uA in the OTA, and a target of (N/M) times the actual I_REP hides a wrong density.
      - high
      - I_REP is six 20 uA units everywhere, and the LNA target is N W_f J_opt = 1.927 mA with J_opt from the density bench.
-     - calibrate bench, bias_error_pct against that target. Exists.
+     - calibrate bench, bias_error_pct against that target.
+   * - R11
+     - The mirror's lower devices had 0.136 V of VSD against a VDSAT of 0.144 V at ss_cold, and ICAL (at 0.5 V) and IOUT (near 0.9 V) differed by 0.43%.
+     - high
+     - The cascode bias diode XMB1 is w=4 l=4, which lifts the lower devices' VSD.
+     - mirror bench, rows mirror_saturation (0.078 V at ss_cold, at least 0.05 V) and mirror_ical_systematic (0.059% at ss_cold, within 0.2%).
+   * - R12
+     - The reference delivered 10 uA against the specification's nominal 20 uA, with a DAC gain of 2.
+     - medium
+     - The reference's output copy is eight units (I_R = 20 uA at tt), and the DAC's input diode is 80 units for a midscale gain of 1.
+     - reference bench: 19.98 uA at tt on the extracted reference. Trim range in the README: at least 15% to spare at each end of the DAC's window.
+   * - R13
+     - The density sweep has no physical minimum, since the kit model has no gate resistance or induced gate noise.
+     - high
+     - Not built yet. The density bench keeps its drain-noise sweep, and signoff/pending lists the missing noise sources.
+     - none yet.
+   * - R14
+     - The delivered outputs after trim were never judged with mismatch, and about 60% of parts had the LNA current more than 4% off.
+     - high
+     - The trim bench prints IOUT1 to IOUT4 at its final code and the share of samples with the LNA current more than 4% and 10% off.
+     - trim bench, row trim_outputs: -2.01% to 1.77% over 16 samples at every corner. Shares of 63 to 81% (4%) and 44% (10%) reported.
+   * - R15
+     - The DAC's major-carry step had a 3-sigma of 0.83% and the comparator's offset a 3-sigma of 0.93%, about 3.2% in all against 4%.
+     - medium
+     - DAC units of 16 um2 (w=2 l=8), four times the former area.
+     - dac bench (rows dac_step_error and dac_window) and signoff/seabias_dac.toml on the extracted DAC: -0.28 to 0.22 LSB over 16 samples at every corner.
+   * - R16
+     - No row showed that the reference's CTAT loop is stable.
+     - medium
+     - A row on that loop's phase margin. Probed in place, the schematic gave 43.4 deg at ff_hot, so a 0.2 pF MOS capacitor on Y (XCY) was added.
+     - refloop bench, row reference_loop_margin: 65.4, 68.3 and 64.0 deg at tt, ss_cold and ff_hot on the extracted reference.
+   * - R17
+     - The ota and comparator benches used ideal sources for the mirror and for the blocks' bias.
+     - medium
+     - The ota and refloop benches break their loops inside the whole chain (benches/chain_rig.sp), and the comparator is biased from the reference.
+     - ota, refloop and comparator benches.
+   * - R18
+     - With the OTA's VG pull-down removed the LNA drew 1.24 mA in power-down and every row passed.
+     - high
+     - Rows on VG while PD is high, on the code before and after power-down, and on latch clock edges while PD is high with STROBE pulsing.
+     - powerdown bench (VG at most 0.08 mV, no latch clock edge, ten edges while awake) and wake bench (code retained) at every corner.
+   * - R19
+     - A DAC bit of the wrong weight passed every row.
+     - high
+     - Rows on the DAC's largest step error and on its window, I_T(63) over I_T(0).
+     - dac bench: window 2.31 at every corner, step error within 0.28 LSB.
+   * - R20
+     - No row read SAT.
+     - medium
+     - Rows on SAT after every normal calibration, and on DONE and SAT with the precision resistor open and with ICAL shorted to VSSA.
+     - calibrate bench (SAT 0) and saturation bench (DONE and SAT 1 in both cases) at every corner.
+   * - R21
+     - The missing-vpre case of the trim parser's test removed a string that is not in the log.
+     - low
+     - The case removes the vpre line itself.
+     - tests/test_trim.py.
+   * - R22
+     - A tap ring alone fails the latch-up rules over the DAC array and the mirror row.
+     - high
+     - Eight VSSA tap columns 18 um apart in the DAC array, symmetric about its centre, and n-taps above and below the mirror's unit row.
+     - DRC of each analog configuration: no error in either deck.
+   * - R23
+     - The 4 um2 DAC unit could not hold the major-carry step within half an LSB at 3 sigma.
+     - medium
+     - Units of 16 um2. The IR line then carries about 26 pF.
+     - dac bench, and the wake-up row on the extracted core: 1.81 us at ss_cold once the mirror got its wake-up clamp (seabias design failures, 4.5).
+   * - R24
+     - The mirror's 80 um2 units measured 0.79% at tt and 0.96% at ss_cold against the plan's 0.75%.
+     - medium
+     - Units of 146 um2, two fingers of 27 by 2.7 um each.
+     - signoff/seabias_mirror.toml on the extracted mirror: 0.70%, 0.81% and 0.64% over 30 samples. The 0.75% target at ss_cold is not reached in every 30-sample run (0.74 to 0.88%); the limit is 1.5%.
+   * - R25
+     - The CTAT loop's break would vanish once the reference is extracted.
+     - medium
+     - X and MNA's gate (XG) are two ports of seabias_ref, joined in seabias_core.
+     - refloop bench on the extracted reference.
+   * - R26
+     - The half cell cannot sit at the centre of the DAC array.
+     - low
+     - Bit 0 at the centre site, the half cell's two devices either side of it.
+     - dac bench and LVS of seabias_dac.
 
 2. Open points
 ==============
 
 The round-to-nearest case of R3 was expected to return codes c and c + 1 for thresholds 0.3 and 0.7 LSB above c. The search as planned keeps the largest code below the threshold and lets HALF round the output, so it returns c in both cases with the output within half an LSB. The trim_half rows judge that residual.
+
+The reference's CTAT loop margin of R16 was first read at 64 to 67 deg through an L and C break at MNA's gate. That break lifts MNA's gate capacitance off X, the loop's second pole, so the refloop bench probes the loop in place with a series voltage and a shunt current instead.

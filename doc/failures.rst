@@ -2,7 +2,7 @@
 seabias design failures
 =======================
 
-Each failure below was met in a simulation of the schematic. The note gives the cause and the fix.
+Each failure below was met in a simulation of the schematic, or of the extracted layout where the note says so, or in the layout's DRC and LVS. The note gives the cause and the fix.
 
 1. Reference
 ============
@@ -19,11 +19,23 @@ Each failure below was met in a simulation of the schematic. The note gives the 
 1.4 Start-up latch disarmed on a 10 us ramp at ss_cold
    Junction and gate capacitance coupled the latch's nodes to the wrong states while VDDA ramped. Two MOS capacitors hold the armed state, and the pull-down that disarms it is doubled.
 
+1.5 I_R 10% low on the extracted layout
+   The resistors were simulated as one long res_high_po each but drawn as 8 and 41 strips, and every strip adds a head of about 400 ohm, so R1 and R2 read 10% high after extraction (17.99 uA at tt, 15.86 uA at ss_cold). The schematic now holds the strips as they are drawn, each 8.65 um long, and I_R is back at 19.98 uA at tt on the extracted layout (signoff run signoff/seabias_ref.toml).
+
+1.6 CTAT loop margin of 43.4 deg at ff_hot
+   The loop had read 64 to 67 deg with an L and C break at MNA's gate, but that break takes MNA's gate capacitance, most of the load on X, out of the loop. Probed in place with a series voltage and a shunt current, the schematic gave 44.7 deg at tt and 43.4 deg at ff_hot, against 45. A 0.2 pF MOS capacitor on Y (XCY) makes Y the dominant pole, and the extracted reference gives 64 to 68 deg (refloop bench).
+
+1.7 pd_core switch tied to VSSA through the substrate only
+   LVS refused the drawn reference because the switches' p-tap strip had no metal path to ground. The strip now runs into the ring.
+
 2. Trim DAC
 ===========
 
 2.1 Code buffers leaked 258 nA in power-down at ff_hot
    Fourteen minimum-length inverters held the code. They are now 0.5 um long and fed through a PMOS header that PD turns off.
+
+2.2 Well slivers and tap contacts out of step in the drawn switch row
+   The switch row's n-well stopped just short of the n-taps' own wells (nwell.1, nwell.2a), and its side tap columns overlapped the array's ring with contacts off its pitch (licon.1, licon.2, ct.2). The well is drawn out to the n-taps' edges, and the side columns stop where the ring begins.
 
 3. Comparator
 =============
@@ -52,6 +64,9 @@ Each failure below was met in a simulation of the schematic. The note gives the 
 4.4 Phase margin of 59.2 deg at ss_cold
    The Miller capacitor was 1.5 pF. It is 2 pF.
 
+4.5 Wake-up of 2.07 us at ss_cold on the extracted core
+   The DAC units grew to 16 um2 (26 pF on IR) and the mirror units to 146 um2, and the mirror's gate line IT starts from VDDA after power-down, so the DAC alone pulled IT down for 0.4 us after IR was up. ICAL's own 25 kohm and 10 pF then need 1.15 us to reach 1%. A clamp in the mirror (XMK1, XMK2) dumps IT's charge into IR until IT is a threshold above IR, and is open in power-down. The extracted core wakes in 1.72, 1.81 and 1.55 us at tt, ss_cold and ff_hot.
+
 5. Benches
 ==========
 
@@ -69,6 +84,12 @@ Each failure below was met in a simulation of the schematic. The note gives the 
 
 5.5 Comparator offset measure found nothing at tt
    The set-reset latch powers up in either state, so CMP rose before the first strobe and the offset measure took that edge, or none. The measure now waits until the ramp starts, 1 us after the first strobe.
+
+5.6 Replica drain nodes lost their names after extraction
+   The six I_REP units of the mirror are interchangeable, so LVS named their drain nodes after layout coordinates and the mirror bench's probes of XR1 to XR6 failed. The drain buses carry text labels, and the extracted netlist keeps the names.
+
+5.7 Comparator bench at 2 minutes a sample
+   With the comparator biased inside the whole chain, each of its 30 mismatch samples simulated the extracted DAC's 3.4 pF of wiring and its 188 dummy fingers for 11.5 us. The bench now biases the comparator from the reference alone, with diodes as the reference's other loads, and a sample takes about 15 s.
 
 6. Logic
 ========

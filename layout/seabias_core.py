@@ -487,13 +487,13 @@ def note(cell, name, x, y, layer="met2"):
 # PMOS mirror units from the left, drain and gate. Each w = 20 unit is two
 # 10 um fingers around its own drain stripe; LVS adds their widths.
 REF_MIRROR = [("IR", "VS"), ("IR", "VS"), ("VND", "VS"), ("IR", "VS"), ("IR", "VS"), ("VS", "VS"),
-          ("Y", "VP"), ("VN", "VP"), ("VP", "VP"), ("H", "VP"),
-          ("VS", "VS"), ("IR", "VS"), ("IR", "VS"), ("VND", "VS"), ("IR", "VS"), ("IR", "VS")]
+              ("Y", "VP"), ("VN", "VP"), ("VP", "VP"), ("H", "VP"),
+              ("VS", "VS"), ("IR", "VS"), ("IR", "VS"), ("VND", "VS"), ("IR", "VS"), ("IR", "VS")]
 
 # MN1 at the centre of the eight MN2 units
 REF_ARRAY = [["MN2", "MN2", "MN2"],
-         ["MN2", "MN1", "MN2"],
-         ["MN2", "MN2", "MN2"]]
+             ["MN2", "MN1", "MN2"],
+             ["MN2", "MN2", "MN2"]]
 
 # R1 and R2 in strips of one length, a dummy at each end, as the schematic
 # has them
@@ -737,7 +737,7 @@ def draw_seabias_ref(cell):
         raise ValueError("met3 too close: " + "; ".join(clashes))
 
 # ----------------------------------------------------------------------------
-# Unit array
+# Trim DAC block
 # ----------------------------------------------------------------------------
 
 DAC_UNIT_L      = 8.0
@@ -757,7 +757,7 @@ DAC_GATE_BUS    = DAC_FINGER_W + 0.42
 DAC_PAIRS = {"IR": 40, "IT": 24, "D5": 16, "D4": 8, "D3": 4, "D2": 2, "D1": 1}
 
 # ----------------------------------------------------------------------------
-# Switch row
+# DAC switch row
 # ----------------------------------------------------------------------------
 
 SWITCH_PITCH    = 6.0
@@ -768,7 +768,7 @@ SWITCH_BITS     = [("B0", "D0"), ("B1", "D1"), ("B2", "D2"), ("B3", "D3"),
 SPINE           = 0.50                           # met3 from a bus down to the switch row or a port
 
 # ----------------------------------------------------------------------------
-# Unit array
+# DAC unit array
 # ----------------------------------------------------------------------------
 
 
@@ -902,7 +902,7 @@ def draw_dac_array(cell, x0, y0, spines):
     return base + (rows - 2) * DAC_ROW + DAC_GATE_BUS
 
 # ----------------------------------------------------------------------------
-# Switch cells, header and power-down pull-down
+# DAC switch cells, header and power-down pull-down
 # ----------------------------------------------------------------------------
 
 
@@ -1039,7 +1039,7 @@ def draw_switch_row(cell, x0, yb, ya, spines, spine_top):
     return {"PD": (header + 0.54, other.top), "VDDA": (ntap + TAP_WIDTH / 2, levels["vdda"])}
 
 # ----------------------------------------------------------------------------
-# Block
+# DAC top
 # ----------------------------------------------------------------------------
 
 
@@ -1082,8 +1082,8 @@ def draw_seabias_dac(cell):
 # Units from the left as drain node and cascode output; the input sits at the
 # centre with ICAL, and IOUT1 and IOUT4 mirror each other about it.
 MIRROR_UNITS = [("XR1", "IREP"), ("XR2", "IREP"), ("XR3", "IREP"),
-         ("X2", "IOUT1"), ("X3", "IOUT2"), ("XI", "IT"), ("X1", "ICAL"), ("X4", "IOUT3"), ("X5", "IOUT4"),
-         ("XR4", "IREP"), ("XR5", "IREP"), ("XR6", "IREP")]
+                ("X2", "IOUT1"), ("X3", "IOUT2"), ("XI", "IT"), ("X1", "ICAL"), ("X4", "IOUT3"), ("X5", "IOUT4"),
+                ("XR4", "IREP"), ("XR5", "IREP"), ("XR6", "IREP")]
 
 MIRROR_UNIT_W       = 27.0
 MIRROR_UNIT_L       = 2.7
@@ -1094,8 +1094,8 @@ MIRROR_TAP_GAP      = 0.6      # diffusion to n-tap
 
 # Channel tracks from the bottom. Nets that also come up from the small
 # devices take the low tracks, so that no trunk from below meets one from above.
-MIRROR_CHANNEL = ["PD", "PDB", "VDDA", "IT", "IBMIR", "IREP", "ICAL", "IOUT1", "IOUT2", "IOUT3", "IOUT4"]
-MIRROR_PORTS   = ["PD", "IT", "IBMIR", "IREP", "ICAL", "IOUT1", "IOUT2", "IOUT3", "IOUT4"]
+MIRROR_CHANNEL      = ["PD", "PDB", "VDDA", "IT", "IBMIR", "IREP", "ICAL", "IOUT1", "IOUT2", "IOUT3", "IOUT4"]
+MIRROR_PORTS        = ["PD", "IT", "IBMIR", "IREP", "ICAL", "IOUT1", "IOUT2", "IOUT3", "IOUT4"]
 
 MIRROR_RING_X       = 0.5
 MIRROR_UNIT_X       = MIRROR_RING_X + TAP_WIDTH + MIRROR_TAP_GAP
