@@ -55,7 +55,7 @@ The plan was reviewed against the specification before design work, by hand calc
      - Sampled calibration transients at every corner overrun the 30-minute CI budget.
      - medium
      - Sampled trim rows come from the DC trim search, the d_cosim calibration runs once at each corner, active current from a short transient.
-     - the timed CI run recorded in the README.
+     - the timed CI run recorded in the README: 1267 s on 8 cores, against 1,800 s.
    * - R9
      - A low-Vt comparator pair needs 386 um2 per device for 1 mV sigma, against 69 um2 for a standard pfet_01v8.
      - low

@@ -2,7 +2,7 @@
 * seabias_mirror.sp  low-voltage cascode distribution mirror
 * ----------------------------------------------------------------------------
 
-* Every unit is two fingers of 27 by 2.7 um, 146 um2 for 0.75 % output sigma
+* Every unit is two fingers of 27 by 2.7 um, 146 um2 sized for 0.75 % output sigma
 * at ss_cold, and its cascode two fingers of 10 by 0.5 um. The fingers are
 * separate instances, as they are drawn.
 

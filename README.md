@@ -80,9 +80,9 @@ Each drawn block is also signed off on its own, on its extracted layout (`signof
 
 The mirror was sized for a sigma of 0.75% at ss_cold, half the limit. Its 30-sample runs read 0.74% to 0.88% there, which is within the spread of a 30-sample sigma of that target.
 
-The shortest bench of each block was also run once at the crossings of process against supply, temperature and passives (`make crossings`, outside CI), and every row it prints was met there; the seabias corner crossings document gives the figures.
+The shortest bench of each block was also run once at the crossings of process against supply, temperature and passives (`make crossings`, outside CI), and every row it prints was met there. The seabias corner crossings document gives the figures.
 
-CI_TIME_PARAGRAPH
+The whole CI run (`.ci/run` on a clean clone with an empty HOME, 8 cores) took 1267 s. Of that, the spec check of signoff/seabias.toml took 968 s and that of signoff/seabias_dac.toml 250 s.
 
 The model rows, the logic bench, the reset test, the SAR flow, the datasheet and two of the four planted faults are not built yet. signoff/pending lists them, and CI prints that list.
 
