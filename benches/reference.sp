@@ -6,6 +6,8 @@ seabias_ref operating currents, power-down current and drift
 * The sinks pull from diodes on their own supply VLS, so VDD carries the
 * block's own current with the IR copy. PD is high for the first 20 us.
 
+.include lna.sp
+
 .param vdd=1.8
 .option method=gear
 VDD   vdda 0 DC {vdd}
@@ -15,18 +17,12 @@ RPD   pds  pd 10k
 CPD   pd   0 50f
 X1 vdda 0 pd ir ota cmp mir x x seabias_ref
 VAM   ir ird 0
-* DAC input diode: 80 units of W=2 L=8, and the gates of its other 113 units
-XLD   ird ird 0 0 sky130_fd_pr__nfet_01v8 W=2 L=8 mult=80 m=80
-XLG   0 ird 0 0 sky130_fd_pr__nfet_01v8 W=2 L=8 mult=113 m=113
+XDI   ird 0 bench_dac_input
 VA1   otad ota 0
 VA2   cmpd cmp 0
 VA3   mird mir 0
-* OTA bias diode, comparator bias diode, mirror cascode bias diode with the
-* gates of its 24 cascode fingers
-XL1   otad otad vls vls sky130_fd_pr__pfet_01v8 W=8 L=1
-XL2   cmpd cmpd vls vls sky130_fd_pr__pfet_01v8 W=10 L=1
-XL3   mird mird vls vls sky130_fd_pr__pfet_01v8 W=4 L=4
-XL3G  vls mird vls vls sky130_fd_pr__pfet_01v8 W=10 L=0.5 mult=24 m=24
+XBL   vls otad mird bench_bias_loads
+XCL   vls cmpd bench_comparator_load
 
 .control
 set num_threads=1

@@ -7,6 +7,8 @@ seabias_ref start-up after fast and slow ramps and a PD release
 * the zero state gives nA) and I_R stays within 5% of it over the last 10 us
 * of each of the three runs.
 
+.include lna.sp
+
 .param vdd=1.8
 .option method=gear
 VDD   vdda 0 DC {vdd} PWL(0 0 10u {vdd})
@@ -15,15 +17,9 @@ RPD   pds  pd 10k
 CPD   pd   0 50f
 X1 vdda 0 pd ir ota cmp mir x x seabias_ref
 VAM   ir ird 0
-* DAC input diode: 80 units of W=2 L=8, and the gates of its other 113 units
-XLD   ird ird 0 0 sky130_fd_pr__nfet_01v8 W=2 L=8 mult=80 m=80
-XLG   0 ird 0 0 sky130_fd_pr__nfet_01v8 W=2 L=8 mult=113 m=113
-* OTA bias diode, comparator bias diode, mirror cascode bias diode with the
-* gates of its 24 cascode fingers
-XL1   ota ota vdda vdda sky130_fd_pr__pfet_01v8 W=8 L=1
-XL2   cmp cmp vdda vdda sky130_fd_pr__pfet_01v8 W=10 L=1
-XL3   mir mir vdda vdda sky130_fd_pr__pfet_01v8 W=4 L=4
-XL3G  vdda mir vdda vdda sky130_fd_pr__pfet_01v8 W=10 L=0.5 mult=24 m=24
+XDI   ird 0 bench_dac_input
+XBL   vdda ota mir bench_bias_loads
+XCL   vdda cmp bench_comparator_load
 
 .control
 set num_threads=1
