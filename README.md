@@ -84,7 +84,7 @@ The shortest bench of each block was also run once at the crossings of process a
 
 The whole CI run (`.ci/run` on a clean clone with an empty HOME, 8 cores) took 1267 s. Of that, the spec check of signoff/seabias.toml took 968 s and that of signoff/seabias_dac.toml 250 s.
 
-The model rows, the logic bench, the reset test, the SAR flow, the datasheet and two of the four planted faults are not built yet. signoff/pending lists them, and CI prints that list.
+The model rows, the logic bench, the reset test, the SAR flow, the datasheet, the density bench's gate resistance and induced gate noise, and two of the four planted faults are not built yet. signoff/pending lists them, and CI prints that list.
 
 ## 3. Unit finger and current density
 
