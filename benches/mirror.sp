@@ -8,8 +8,9 @@ mirror output-to-output difference at a held code
 VPD  pd 0 0
 VSTR strobe 0 0
 
-* VDSAT probe, a bench copy of one unit finger at the units' VSG and the
-* lowest VSD of any unit, so that the margin needs no device inside the block
+* VDSAT probe, a bench copy of one unit finger at the units' VSG and the ICAL
+* unit's VSD, so that the margin needs no device inside the block. VDSAT moves
+* by under a millivolt between the units' VSD.
 EGP gprobe 0 xcore.it 0 1
 EDP dprobe 0 xcore.xmir.x1 0 1
 XPRB dprobe gprobe vdda vdda sky130_fd_pr__pfet_01v8 w=27 l=2.7 ad=7.83 as=7.83 pd=54.58 ps=54.58

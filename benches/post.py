@@ -120,7 +120,7 @@ PD_SETTLE = 2e-6
 
 
 def powerdown(folder, vdd):
-    names = ["v(pd)", "v(vg)", "i(viln)", "v(cmp)", "v(xcore.xcmp.ck)"]
+    names = ["v(pd)", "v(vg)", "i(viln)", "v(xcore.xcmp.ck)"]
     time, record = read_wrdata(folder / "powerdown.txt", names)
     sleep = first_crossing(time, record["v(pd)"], vdd / 2)
     wake_up = first_crossing(time, record["v(pd)"], vdd / 2, rising=False, after=sleep)
@@ -151,9 +151,10 @@ def wake(folder, vdd):
     show("settle_us", times[slowest] * 1e6)
     for name, moment in times.items():
         show(f"settle_{name}_us", moment * 1e6)
-    show("code_before", code_at(time, record, sleep - 1e-6, vdd))
-    show("code_after", code_at(time, record, time[-1], vdd))
-    show("code_change", code_at(time, record, time[-1], vdd) - code_at(time, record, sleep - 1e-6, vdd))
+    before, after = code_at(time, record, sleep - 1e-6, vdd), code_at(time, record, time[-1], vdd)
+    show("code_before", before)
+    show("code_after", after)
+    show("code_change", after - before)
     show("lna_drain_pd_v", float(record["v(vdsense)"][time.searchsorted(wake_up) - 1]))
     print(f"slowest output: {slowest}")
 

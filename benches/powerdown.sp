@@ -13,7 +13,7 @@ RPD  vpd pd 1k
 VSTR vstr 0 pulse(0 {vdd} 0.5u 5n 5n 495n 1u)
 RSTR vstr strobe 1k
 
-.save v(pd) v(vg) i(viln) v(cmp) v(xcore.xcmp.ck)
+.save v(pd) v(vg) i(viln) v(xcore.xcmp.ck)
 .tran 10n 34u
 
 .control
@@ -21,7 +21,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 run
-wrdata powerdown.txt v(pd) v(vg) i(viln) v(cmp) v(xcore.xcmp.ck)
+wrdata powerdown.txt v(pd) v(vg) i(viln) v(xcore.xcmp.ck)
 .endc
 
 .end

@@ -99,3 +99,22 @@ Each failure below was met in a simulation of the schematic, or of the extracted
 
 6.2 Reset missed at time zero
    Verilator sees no falling edge on an RST_N that is low from the start, so the code read 000000 until the first clock edge. The library is built with ``--x-initial-edge``.
+
+7. Layout
+=========
+
+7.1 Device reached VDDA only through the well
+   Two n-taps joined only through the n-well left a low-Vt device's body on a net that LVS refused. VDDA runs on met2 through every n-tap.
+
+7.2 met2 spacing at a port pad
+   A 0.6 um met2 pad beside a bus at 0.5 um pitch broke met2 spacing. The port keeps its met2 as wide as the bus and grows only the met3.
+
+7.3 Widened gate heads against a neighbouring endcap (poly.2)
+   A short finger's widened head came within 0.21 um of the next finger's endcap. When any head on a side is widened, every head on that side moves out to clear it.
+
+7.4 Head necks across a finger group (poly.4, poly.8, met2.1)
+   One neck was drawn across a whole group of fingers. Each finger now runs to its own side's contact row, and the head bar sits clear of the diffusion.
+
+7.5 Contact cuts missing under bottom heads
+   The cut array was given an upside-down box for heads below a row and drew no cuts. The cut function sorts its coordinates.
+

@@ -196,7 +196,6 @@ def powerdown_record(pd_edges=(), vg_pd=0.0):
         "v(pd)": np.where(asleep, VDD, 0.0),
         "v(vg)": np.where(asleep, vg_pd, 0.7),
         "i(viln)": np.where(asleep, 1e-9, 1.9e-3),
-        "v(cmp)": np.zeros_like(time),
         "v(xcore.xcmp.ck)": np.where(strobes, VDD, 0.0),
     }
     return time, columns
