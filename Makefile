@@ -4,7 +4,7 @@
 
 BUILD := build
 
-.PHONY: all cosim calibrate test pytest signoff layout layout-png crossings clean
+.PHONY: all cosim calibrate test pytest signoff layout layout-png crossings flow datasheet clean
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -74,6 +74,23 @@ $(LAYOUT_GDS) &: layout/seabias_core.py
 # pictures of the blocks for the datasheet, committed
 layout-png: layout
 	python3 layout/layout_png.py $(GDS_DIR) doc $(LAYOUT_CELLS)
+
+# ----------------------------------------------------------------------------
+# Place and route of the SAR logic
+# ----------------------------------------------------------------------------
+
+FLOW_DIR := $(BUILD)/sar_flow
+
+flow:
+	SIGNOFF_DIR=$(abspath $(FLOW_DIR)) python3 benches/sar_flow.py
+
+# ----------------------------------------------------------------------------
+# Datasheet, from the last sign-off run
+# ----------------------------------------------------------------------------
+
+# reads build/signoff as `make signoff` left it, so it has no prerequisite
+datasheet:
+	python3 doc/datasheet.py $(BUILD)/signoff
 
 # ----------------------------------------------------------------------------
 # d_cosim library of the SAR logic

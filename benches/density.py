@@ -37,14 +37,101 @@ KELVIN_OFFSET   = 273.15
 REFERENCE_TEMP  = 290.0
 BLOCK_CAP       = 1e-6         # F, series DC block, counted in the source
 FEED_INDUCTANCE = 1.0          # H, gate bias feed, open at 2.4 GHz
+CHECK_RESISTOR  = 10e3         # ohm, gate resistor of the sanity run
 
 DEVICE = "@m.xm1.msky130_fd_pr__nfet_01v8"
 
-# The kit's nfet_01v8 has no gate resistance (rgatemod = 0) and no induced gate
-# noise, so NFmin reads near 0.05 dB and its minimum over J is shallow. J_opt
-# is still where that minimum lies, and NFmin is a lower bound.
+# Replica and gate poly
+REPLICA_FINGER_UA = 60.0       # uA, I_REP = 120 uA into the replica's two fingers
+POLY_SHEET_OHM    = 48.2       # ohm/sq, rp1 of the SKY130 ngspice typical R and C corner
+POLY_CONTACT_OHM  = 145.28     # ohm, rcp1 (licon on poly) of the same corner
+GATE_HEADS        = 1          # poly contact heads of a finger, one at one end
+HEAD_CONTACTS     = 1          # licon in each head
+
+# The card's own gate resistance is off (rgatemod = 0, and its rshg of
+# 0.1 ohm/sq would give under 1 ohm), so the finger gets a plain series
+# resistor, whose 4kTR noise .noise includes. A copy of the card with
+# rgatemod = 1 and rshg = 48.2 gave the same noise as this resistor without
+# R_c. The Magic extraction rules of the kit agree on 48.2 ohm/sq and give
+# 152 ohm for a poly contact. The poly neck between the diffusion edge and the
+# head is not counted.
+
+# Induced gate noise is left out. The card says version = 4.5, so ngspice runs
+# it in its BSIM4 4.5 code, whose thermal noise modes (tnoimod 0 and 1) have no
+# induced gate noise, and acnqsmod or trnqsmod change the admittances only. No
+# textbook term is added, because .noise cannot correlate a new source with
+# the device's own drain noise, and the long-channel constants (delta = 4/3,
+# c = 0.395j) do not hold at L = 0.15 um.
+INDUCED_GATE_NOTE = ("note: no induced gate noise in J_opt or NFmin, because "
+                     "nfet_01v8 runs in ngspice's BSIM4 4.5 code, which has none")
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?|[-+]?nan|[-+]?inf"
+
+
+# ----------------------------------------------------------------------------
+# Gate resistance
+# ----------------------------------------------------------------------------
+
+def gate_resistance(width, length, sheet, contact, heads=GATE_HEADS,
+                    contacts=HEAD_CONTACTS):
+    """Series gate resistance of one finger, distributed poly and contacts.
+
+    A finger fed from one head sees R_sh W / (3 L) + R_c, and one fed from a
+    head at each end sees R_sh W / (12 L) + R_c / 2.
+    """
+    try:
+        width, length, sheet, contact = (float(value) for value in
+                                         (width, length, sheet, contact))
+    except (TypeError, ValueError):
+        raise ValueError("gate resistance needs numbers for W, L, R_sh and R_c") from None
+    if not all(math.isfinite(value) for value in (width, length, sheet, contact)):
+        raise ValueError("non-finite gate resistance parameter")
+    if width <= 0 or length <= 0 or sheet <= 0 or contact < 0:
+        raise ValueError("W, L and R_sh must be positive and R_c not negative")
+    if heads not in (1, 2):
+        raise ValueError(f"a finger has one or two contact heads, not {heads!r}")
+    if not isinstance(contacts, int) or isinstance(contacts, bool) or contacts < 1:
+        raise ValueError(f"a head holds at least one contact, not {contacts!r}")
+    distributed = sheet * width / (3 * length) / heads ** 2
+    return distributed + contact / contacts / heads
+
+
+def finger_gate_resistance(width):
+    return gate_resistance(width, LENGTH_UM, POLY_SHEET_OHM, POLY_CONTACT_OHM)
+
+
+def self_consistent_width(widths, densities, current):
+    """Finger width at which current / W equals J_opt(W).
+
+    J_opt is interpolated linearly in log W and log J between the widths
+    given, and exactly one crossing must lie between them.
+    """
+    widths = np.asarray(widths, dtype=float)
+    densities = np.asarray(densities, dtype=float)
+    current = float(current)
+    if widths.shape != densities.shape or widths.ndim != 1 or widths.size < 2:
+        raise ValueError("need at least two widths with one J_opt each")
+    if not (np.all(np.isfinite(widths)) and np.all(np.isfinite(densities))
+            and math.isfinite(current)):
+        raise ValueError("non-finite width, density or current")
+    if np.any(widths <= 0) or np.any(densities <= 0) or current <= 0:
+        raise ValueError("widths, densities and current must be positive")
+    order = np.argsort(widths)
+    widths = widths[order]
+    densities = densities[order]
+    if np.any(np.diff(widths) == 0):
+        raise ValueError("repeated width")
+
+    log_width = np.log(widths)
+    excess = np.log(densities * widths / current)
+    roots = [float(width) for width, value in zip(widths, excess) if value == 0]
+    for i in range(widths.size - 1):
+        if excess[i] * excess[i + 1] < 0:
+            fraction = excess[i] / (excess[i] - excess[i + 1])
+            roots.append(math.exp(log_width[i] + fraction * (log_width[i + 1] - log_width[i])))
+    if len(roots) != 1:
+        raise ValueError(f"{len(roots)} crossings of current / W and J_opt, need one")
+    return roots[0]
 
 
 # ----------------------------------------------------------------------------
@@ -206,11 +293,20 @@ def run_ngspice(deck, workdir):
 # Decks
 # ----------------------------------------------------------------------------
 
-def finger(width):
+def finger(width, gate="g"):
     area = 0.29 * width
     perimeter = 2 * (width + 0.29)
-    return (f"XM1 d g 0 0 sky130_fd_pr__nfet_01v8 w={width:g} l={LENGTH_UM:g} "
+    return (f"XM1 d {gate} 0 0 sky130_fd_pr__nfet_01v8 w={width:g} l={LENGTH_UM:g} "
             f"ad={area:.4g} as={area:.4g} pd={perimeter:.4g} ps={perimeter:.4g}")
+
+
+def gate_elements(resistance):
+    """Nothing for a bare gate, or the series gate resistor."""
+    if resistance is None:
+        return []
+    if not (math.isfinite(resistance) and resistance > 0):
+        raise ValueError(f"gate resistance {resistance!r} must be positive")
+    return [f"RG g gi {resistance:.6e}"]
 
 
 def sweep_deck(header, width):
@@ -280,13 +376,15 @@ def source_runs(sources, prefix):
     return lines
 
 
-def noise_deck(header, width, biases, sources):
+def noise_deck(header, width, biases, sources, resistance=None):
     """One op and a .noise run for each source, at every gate bias.
 
     The drain current is read through a CCVS, so the output is the noiseless
     short-circuit drain current and F is independent of the load.
     """
-    lines = ["density noise parameters of the unit finger", f".include {header}", "", finger(width), *fixture()]
+    node = "g" if resistance is None else "gi"
+    lines = ["density noise parameters of the unit finger", f".include {header}", "",
+             *gate_elements(resistance), finger(width, node), *fixture()]
     for point, gate in enumerate(biases):
         lines += [
             f"alter VG dc = {gate:.6f}",
@@ -299,10 +397,12 @@ def noise_deck(header, width, biases, sources):
     return "\n".join(lines)
 
 
-def sanity_deck(header, gm, cgg, sources):
+def sanity_deck(header, gm, cgg, sources, resistance=None):
     """The bench with a noiseless VCCS and capacitor in place of the finger."""
+    node = "g" if resistance is None else "gi"
     lines = ["density sanity with a noiseless device", f".include {header}", "",
-             f"GM d 0 g 0 {gm:.6e}", f"CG g 0 {cgg:.6e}", *fixture()]
+             *gate_elements(resistance),
+             f"GM d 0 {node} 0 {gm:.6e}", f"CG {node} 0 {cgg:.6e}", *fixture()]
     lines += source_runs(sources, "noise_")
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
@@ -318,7 +418,8 @@ def source_admittances(cgg):
             for g in SOURCE_CONDUCTANCES for b in SOURCE_SUSCEPTANCES]
 
 
-def characterise(header, workdir, width, temperature, tag):
+def bias_points(header, workdir, width, tag):
+    """Gate biases and source elements of every density point, from a DC sweep."""
     sweep = workdir / f"density_sweep_{tag}.sp"
     sweep.write_text(sweep_deck(header, width))
     table_file = workdir / "sweep.txt"
@@ -342,9 +443,14 @@ def characterise(header, workdir, width, temperature, tag):
     capacitances = np.interp(np.log(targets), log_density, cgg)
     admittances = [source_admittances(c) for c in capacitances]
     sources = [[source_elements(y) for y in row] for row in admittances]
+    return biases, admittances, sources, (gate, drain, cgg)
 
+
+def noise_points(header, workdir, width, temperature, tag, bias, resistance=None):
+    """Four noise parameters at every density point, with or without R_g."""
+    biases, admittances, sources, _ = bias
     noise = workdir / f"density_noise_{tag}.sp"
-    noise.write_text(noise_deck(header, width, biases, sources))
+    noise.write_text(noise_deck(header, width, biases, sources, resistance))
     output = run_ngspice(noise, workdir)
     names = [f"drain_{p}" for p in range(len(biases))]
     names += [f"noise_{p}_{s}" for p in range(len(biases)) for s in range(len(sources[p]))]
@@ -366,26 +472,73 @@ def characterise(header, workdir, width, temperature, tag):
             "yopt": yopt,
             "residual": residual,
         })
-    return points, (gate, drain, cgg)
+    return points
+
+
+def characterise(header, workdir, width, temperature, tag, resistance):
+    """Noise parameters over density with the gate resistor and without it."""
+    bias = bias_points(header, workdir, width, tag)
+    with_gate = noise_points(header, workdir, width, temperature, f"{tag}_rg", bias,
+                             resistance)
+    drain_only = noise_points(header, workdir, width, temperature, f"{tag}_bare", bias)
+    return with_gate, drain_only, bias[3]
+
+
+def optimum(points):
+    """J_opt, NFmin there, and the worst fit residual of a density sweep."""
+    residual = max(p["residual"] for p in points)
+    if residual > 1e-3:
+        raise RuntimeError(f"noise parameters fit F only to {residual:.3g}")
+    j_opt, nfmin = find_minimum([p["density"] for p in points],
+                                [p["nfmin_db"] for p in points])
+    return j_opt, nfmin, residual
 
 
 def sanity(header, workdir, sweep, temperature):
-    """F of the bench with a noiseless device must be 1 at every source."""
+    """Errors of a noiseless device, bare and behind a gate resistor.
+
+    Bare, F must be 1 at every source. Behind R, F - 1 must be
+    R T / (R_s 290 K), which checks that the resistor makes 4kTR. R is far
+    above R_g so that F - 1 stands clear of the printed resolution.
+    """
     gate, drain, cgg = sweep
     middle = len(gate) // 2
     gm = (drain[middle + 1] - drain[middle - 1]) / (gate[middle + 1] - gate[middle - 1])
     admittances = source_admittances(cgg[middle])
     sources = [source_elements(y) for y in admittances]
-    deck = workdir / "density_sanity.sp"
-    deck.write_text(sanity_deck(header, gm, cgg[middle], sources))
-    output = run_ngspice(deck, workdir)
-    values = read_values(output, [f"noise_{s}" for s in range(len(sources))])
-    factors = [factor_from_input_noise(values[f"noise_{s}"], sources[s][0], temperature)
-               for s in range(len(sources))]
-    return max(abs(f - 1) for f in factors)
+    names = [f"noise_{s}" for s in range(len(sources))]
+
+    errors = []
+    for tag, series in (("bare", None), ("rg", CHECK_RESISTOR)):
+        deck = workdir / f"density_sanity_{tag}.sp"
+        deck.write_text(sanity_deck(header, gm, cgg[middle], sources, series))
+        values = read_values(run_ngspice(deck, workdir), names)
+        factors = [factor_from_input_noise(values[name], source[0], temperature)
+                   for name, source in zip(names, sources)]
+        if series is None:
+            errors.append(max(abs(f - 1) for f in factors))
+        else:
+            expected = [series * temperature / (source[0] * REFERENCE_TEMP)
+                        for source in sources]
+            errors.append(max(abs((f - 1) / e - 1) for f, e in zip(factors, expected)))
+    return errors
 
 
-def report(points):
+def points_csv(with_gate, drain_only):
+    """NFmin over the density sweep, with R_g and with drain noise only."""
+    if len(with_gate) != len(drain_only) or not with_gate:
+        raise ValueError("the two density sweeps differ in length")
+    rows = ["density_ua_per_um,nfmin_db,nfmin_drain_only_db"]
+    for gated, bare in zip(with_gate, drain_only):
+        if not math.isclose(gated["density"], bare["density"], rel_tol=1e-3):
+            raise ValueError(f"density {gated['density']:.4g} uA/um with R_g against "
+                             f"{bare['density']:.4g} uA/um without")
+        rows.append(f"{gated['density']:.6g},{gated['nfmin_db']:.5f},{bare['nfmin_db']:.5f}")
+    return "\n".join(rows) + "\n"
+
+
+def report(title, points):
+    print(title)
     print(f"{'J uA/um':>9} {'VGS V':>7} {'NFmin dB':>9} {'Rn ohm':>9} "
           f"{'Gopt uS':>9} {'Bopt uS':>9}")
     for point in points:
@@ -394,10 +547,78 @@ def report(points):
               f"{point['yopt'].imag * 1e6:9.3f}")
 
 
+# ----------------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------------
+
+def compare_widths(header, workdir, widths, temperature):
+    """J_opt at each width, and the width that the replica current fits."""
+    rows = []
+    for width in widths:
+        resistance = finger_gate_resistance(width)
+        with_gate, drain_only, _ = characterise(header, workdir, width, temperature,
+                                                f"w{width:g}", resistance)
+        j_opt, nfmin, _ = optimum(with_gate)
+        j_bare, nfmin_bare, _ = optimum(drain_only)
+        rows.append((width, resistance, j_opt, nfmin, j_bare, nfmin_bare))
+
+    print(f"{'W_f um':>7} {'R_g ohm':>8} {'J_opt':>7} {'NFmin dB':>9} "
+          f"{'J_opt bare':>11} {'NFmin bare':>11} {'I/W_f':>7}")
+    for width, resistance, j_opt, nfmin, j_bare, nfmin_bare in rows:
+        print(f"{width:7.3f} {resistance:8.1f} {j_opt:7.1f} {nfmin:9.4f} "
+              f"{j_bare:11.1f} {nfmin_bare:11.4f} {REPLICA_FINGER_UA / width:7.1f}")
+
+    width = self_consistent_width([r[0] for r in rows], [r[2] for r in rows],
+                                  REPLICA_FINGER_UA)
+    print(f"w_f_self_consistent_um = {width:.3f}")
+
+    # The drain-only width is for comparison, so a range that misses it only says so
+    try:
+        width_bare = self_consistent_width([r[0] for r in rows], [r[4] for r in rows],
+                                           REPLICA_FINGER_UA)
+    except ValueError as failure:
+        print(f"note: no drain-only width, {failure}")
+    else:
+        print(f"w_f_self_consistent_drain_only_um = {width_bare:.3f}")
+
+
+def unit_finger(header, workdir, temperature):
+    resistance = finger_gate_resistance(FINGER_WIDTH)
+    with_gate, drain_only, sweep = characterise(header, workdir, FINGER_WIDTH,
+                                                temperature, "unit", resistance)
+    report(f"with R_g = {resistance:.1f} ohm", with_gate)
+    report("drain noise only", drain_only)
+    (workdir / "density_points.csv").write_text(points_csv(with_gate, drain_only))
+
+    error, resistor_error = sanity(header, workdir, sweep, temperature)
+    if error > 1e-3:
+        raise RuntimeError(f"noiseless device gave F - 1 = {error:.3g}")
+    if resistor_error > 1e-3:
+        raise RuntimeError(f"gate resistor noise is off 4kTR by {resistor_error:.3g}")
+    j_opt, nfmin, residual = optimum(with_gate)
+    j_bare, nfmin_bare, residual_bare = optimum(drain_only)
+    nearest = min(with_gate, key=lambda p: abs(math.log(p["density"] / j_opt)))
+
+    print(INDUCED_GATE_NOTE)
+    print(f"w_f_um = {FINGER_WIDTH:g}")
+    print(f"gate_resistance_ohm = {resistance:.2f}")
+    print(f"j_opt_ua_per_um = {j_opt:.2f}")
+    print(f"nfmin_db = {nfmin:.4f}")
+    print(f"j_opt_drain_only_ua_per_um = {j_bare:.2f}")
+    print(f"nfmin_drain_only_db = {nfmin_bare:.4f}")
+    print(f"rn_ohm = {nearest['rn']:.1f}")
+    print(f"gopt_ms = {nearest['yopt'].real * 1e3:.5f}")
+    print(f"bopt_ms = {nearest['yopt'].imag * 1e3:.5f}")
+    print(f"sanity_error = {error:.2e}")
+    print(f"gate_resistor_error = {resistor_error:.2e}")
+    print(f"fit_residual = {max(residual, residual_bare):.2e}")
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--widths", type=float, nargs="+",
-                        help="finger widths in um to compare, in place of W_f")
+                        help="finger widths in um to compare, and the width that "
+                             "the replica current fits")
     arguments = parser.parse_args()
 
     header = os.environ.get("SIGNOFF_HEADER")
@@ -415,38 +636,12 @@ def main():
 
     try:
         if arguments.widths:
-            for width in arguments.widths:
-                points, _ = characterise(header, workdir, width, temperature,
-                                         f"w{width:g}")
-                j_opt, nfmin = find_minimum([p["density"] for p in points],
-                                            [p["nfmin_db"] for p in points])
-                print(f"w_f {width:g} um: j_opt {j_opt:.1f} uA/um, nfmin {nfmin:.4f} dB")
-                report(points)
-            return 0
-
-        points, sweep = characterise(header, workdir, FINGER_WIDTH, temperature, "unit")
-        report(points)
-        error = sanity(header, workdir, sweep, temperature)
-        if error > 1e-3:
-            raise RuntimeError(f"noiseless device gave F - 1 = {error:.3g}")
-        residual = max(p["residual"] for p in points)
-        if residual > 1e-3:
-            raise RuntimeError(f"noise parameters fit F only to {residual:.3g}")
-        densities = [p["density"] for p in points]
-        j_opt, nfmin = find_minimum(densities, [p["nfmin_db"] for p in points])
-        nearest = min(points, key=lambda p: abs(math.log(p["density"] / j_opt)))
+            compare_widths(header, workdir, arguments.widths, temperature)
+        else:
+            unit_finger(header, workdir, temperature)
     except (RuntimeError, ValueError, OSError) as failure:
         print(f"density: {failure}", file=sys.stderr)
         return 1
-
-    print(f"w_f_um = {FINGER_WIDTH:g}")
-    print(f"j_opt_ua_per_um = {j_opt:.2f}")
-    print(f"nfmin_db = {nfmin:.4f}")
-    print(f"rn_ohm = {nearest['rn']:.1f}")
-    print(f"gopt_ms = {nearest['yopt'].real * 1e3:.5f}")
-    print(f"bopt_ms = {nearest['yopt'].imag * 1e3:.5f}")
-    print(f"sanity_error = {error:.2e}")
-    print(f"fit_residual = {residual:.2e}")
     return 0
 
 

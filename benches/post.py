@@ -23,7 +23,7 @@ IOUT_TARGET = 20e-6
 # The bench LNA holds W_f and N, and J_opt comes from the density bench at tt
 # (schematic).
 LNA = deck_params(Path(__file__).with_name("lna.sp"), ["wf", "nlna"])
-J_OPT_UA_PER_UM = 76.23
+J_OPT_UA_PER_UM = 132.47
 LNA_TARGET = LNA["nlna"] * LNA["wf"] * J_OPT_UA_PER_UM * 1e-6
 
 OUTPUTS = ["i(vio1)", "i(vio2)", "i(vio3)", "i(vio4)"]

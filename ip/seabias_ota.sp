@@ -40,8 +40,8 @@ XMSW XS PDI  VDDA VDDA sky130_fd_pr__pfet_01v8     w=4 l=1 ad=1.16 as=1.16 pd=8.
 XMSF XS IREP VG   VSSA sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ lvt lifts VG to 0.7 V at ss_cold
 
 * replica, M = 2 unit fingers
-XMR1 IREP VG VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.79 l=0.15 ad=0.2291 as=0.2291 pd=2.16 ps=2.16  $ unit finger, 60 uA at J_opt
-XMR2 IREP VG VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.79 l=0.15 ad=0.2291 as=0.2291 pd=2.16 ps=2.16  $ unit finger, 60 uA at J_opt
+XMR1 IREP VG VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.45 l=0.15 ad=0.1305 as=0.1305 pd=1.48 ps=1.48  $ unit finger, 60 uA at J_opt
+XMR2 IREP VG VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.45 l=0.15 ad=0.1305 as=0.1305 pd=1.48 ps=1.48  $ unit finger, 60 uA at J_opt
 
 * Miller capacitor
 XCC  IREP VG sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5   $ 2.0 pF, 60 deg at ss_cold

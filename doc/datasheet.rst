@@ -1,0 +1,243 @@
+=================
+seabias datasheet
+=================
+
+1. Description
+==============
+
+seabias is a self-calibrating bias generator for the 2.4 GHz radio of a low-power microcontroller, on SKY130. At cold boot it trims its reference current once against an off-chip 25 kohm 0.1% resistor and a 0.5 V reference, and then holds the trim code through every power-down. A wake-up restarts only the analog blocks, and the LNA's bias is restored within 2 us.
+
+The LNA is biased by constant current density. Its gate line is driven by a replica built from the LNA's own nfet_01v8 unit finger, so the LNA runs at the density of minimum noise figure at every corner. The IP also sources four 20 uA bias currents to the rest of the radio.
+
+The signal flow is shown in the block diagram below.
+
+::
+
+    VDDA ─┬──────────────────────────────────────────────────────────────────┐
+          │  PD ─> every analog block (off, VG grounded); the logic holds the code
+          │
+     [reference] ─I_R─> [trim DAC] ─I_T─> [mirror] ─ICAL──> pin ── 25 kohm ── VSSA
+      beta multiplier     ^ B0..B5, HALF    │  │  │            │
+      PTAT + CTAT         │                 │  │  └─IOUT1..4──> nfet loads
+                          │                 │  │          [comparator] <── VREFCAL (0.5 V via 1 kohm)
+                     [SAR logic] <── CMP ───┼──┼────────────────┘  STROBE
+                     CLK RST_N PD           │  │
+                                            │  └─I_REP (6 x 20 uA)─> replica drain ──> [first stage] <── VDSENSE
+                                            │                        replica gate  <── VG <───┘
+                                            │                        (Miller C from replica drain to VG)
+                                            └─ VG (10 pF) ── 5 kohm choke ──> LNA gate (N = 32 fingers)
+
+The blocks and their functions are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Block
+     - Function
+   * - reference
+     - Beta multiplier on res_high_po near weak inversion, with a CTAT term, a start-up latch and a PD header. It delivers I_R = 20 uA at tt.
+   * - trim DAC
+     - I_T = I_R (48 + code + HALF/2) / 80, from 193 unit devices of 16 um2 and a half cell.
+   * - comparator
+     - Low-Vt PMOS preamplifier, StrongARM latch and set-reset output, fired by STROBE.
+   * - gate-line OTA
+     - PMOS-input first stage with the replica (M = 2 unit fingers) as its second stage, a 2 pF Miller capacitor and a VG start-up follower.
+   * - mirror
+     - Low-voltage PMOS cascode with twelve 20 uA units (input, ICAL, six for I_REP, IOUT1 to IOUT4) and a wake-up clamp on its gate line.
+   * - SAR logic
+     - Successive-approximation search, code register, restart flag and strobe, in SystemVerilog.
+
+2. Pins
+=======
+
+The top cell seabias has the pins below. VDDA and VSSA are one supply domain for the analog blocks and the logic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 12 70
+
+   * - Pin
+     - Direction
+     - Description
+   * - VDDA
+     - supply
+     - 1.62 to 1.98 V
+   * - VSSA
+     - ground
+     - Ground of the analog blocks and the logic
+   * - CLK
+     - input
+     - 1 MHz calibration clock. It may stop while PD is high.
+   * - RST_N
+     - input
+     - Cold-boot reset, active low and asynchronous. Its release starts the search.
+   * - PD
+     - input
+     - Power-down, active high and asynchronous. The code is kept, the comparator is gated and VG is grounded.
+   * - ICAL
+     - output
+     - Copy of I_T into the off-chip 25 kohm 0.1% resistor, on while PD is low
+   * - VREFCAL
+     - input
+     - 0.5 V calibration reference, fed through 1 kohm
+   * - VDSENSE
+     - input
+     - LNA drain, sensed through 50 kohm, from 0.3 V to VDDA - 0.95 V
+   * - VG
+     - output
+     - Gate line, with 10 pF to VSSA at the LNA and a 5 kohm choke into the LNA's gate
+   * - IOUT1 to IOUT4
+     - output
+     - 20 uA each, sourced into nfet_01v8 mirror loads
+   * - DONE
+     - output
+     - High once the code is latched
+   * - SAT
+     - output
+     - High when the final check finds the target outside the DAC's range
+
+3. Unit finger and current density
+==================================
+
+The replica and the LNA are built from one unit finger, an nfet_01v8 of L = 0.15 um and width W_f. The density bench biases that finger at VDS = 0.5 V, sweeps the drain current density J from 10 to 300 uA/um, and fits the four noise parameters at 2.4 GHz from .noise runs with twelve source impedances at each density. The density of minimum NFmin is J_opt.
+
+The kit's nfet_01v8 card has its own gate resistance switched off, so the bench puts a resistor in series with the gate, and .noise includes its thermal noise. With one poly contact head, the finger's gate resistance is the poly of the finger (48.2 ohm per square, over W_f / 3L squares) plus one licon on poly (145.3 ohm), which gives 193.5 ohm at W_f = 0.45 um. Induced gate noise is not included, because the kit's nfet_01v8 runs in ngspice's BSIM4 4.5 code, which has none. J_opt therefore contains the drain noise and the gate resistance's thermal noise, and NFmin is a lower bound.
+
+The run of the density bench at tt on the schematic (``signoff sim signoff/seabias.toml density --corner tt``, W_f = 0.45 um) gave J_opt = 132.5 uA/um with NFmin = 0.123 dB. Drain noise alone would put the optimum at 68.0 uA/um. The replica carries I_REP = 6 x 20 uA = 120 uA in M = 2 fingers, so at W_f = 0.45 um it runs at 133.3 uA/um, 0.65% above J_opt. The LNA has N = 32 fingers, and its target current is N W_f J_opt = 1.908 mA. The figures of the last full run are the rows unit_finger_density and unit_finger_nfmin of section 4.
+
+.. figure:: density.png
+   :width: 600px
+
+   NFmin of the unit finger against drain current density, with the gate resistance and with drain noise alone (density bench, tt, schematic, from the run named in the plot).
+
+4. Electrical characteristics
+=============================
+
+Every figure below comes from ``signoff run`` on each configuration in signoff/. The corners of that run are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Corner
+     - Process
+     - VDDA
+     - Temperature
+     - R and C
+   * - tt
+     - tt
+     - 1.8 V
+     - 27 C
+     - typical
+   * - ss_cold
+     - ss
+     - 1.62 V
+     - -40 C
+     - high
+   * - ff_hot
+     - ff
+     - 1.98 V
+     - 85 C
+     - low
+
+The reference, the trim DAC and the mirror are extracted from their layouts in every bench, and the comparator and the OTA are simulated as schematic with junction areas and estimated wire loads. The source column names what each figure was simulated on. A bench of the whole chain reads "extracted core, OTA and comparator schematic", a bench that holds only drawn blocks reads "extracted layout", the model bench reads "model", and the logic's benches read "RTL" or "routed netlist". Rows with samples are fixed-seed mismatch runs. A reported row gates nothing.
+
+The characteristics are listed in the tables below, which doc/datasheet.py generates from the last run (``make datasheet``).
+
+.. include:: characteristics.rst
+
+5. Trim range
+=============
+
+The trim DAC gives I_T = I_R (48 + code + HALF/2) / 80, so midscale (code 32, HALF off) passes I_R at unit gain. Code 0 gives 0.6 I_R and code 63 gives 1.39 I_R. The 20 uA target can therefore be reached while the untrimmed I_R lies between 14.4 and 33.3 uA. The reference's own row (seabias_ref in section 4) holds I_R between 15.2 and 31.7 uA on the extracted layout, which keeps 5% inside each end of that window.
+
+The CTAT term of the reference narrows the spread of I_R over the corners and flattens its drift after calibration. The spread of the current before trim, over mismatch samples at each corner, is the reported row pretrim_spread, and the DAC's window and step error are the rows dac_window and dac_step_error.
+
+6. Calibration and wake-up
+==========================
+
+At cold boot the logic holds the code at midscale while RST_N is low. RST_N is released through two flip-flops, and the logic waits 8 cycles for the analog start-up. It then tries the bits from B5 down to B0, three cycles a trial. Each trial sets its bit, waits two cycles for the ICAL node (25 kohm with about 10 pF) to settle, and fires the comparator once through STROBE. A high CMP means that I_T is too large and clears the bit. A final check at the chosen code with HALF on sets SAT when the target lies outside the DAC's range, and DONE then rises. The number of clock cycles from the release of RST_N to DONE, measured on the whole chain, is the row calibration_cycles.
+
+The search keeps the largest code whose current lies below the target, and HALF, on after DONE, moves the output by half an LSB, so the result lands within half an LSB of the target. A PD pulse before DONE sets a restart flag asynchronously, and the search restarts from midscale with its 8-cycle wait once PD falls.
+
+.. figure:: calibration.png
+   :width: 600px
+
+   Code on B0 to B5 and ICAL during a cold-boot calibration at tt, with the clock at 1 MHz through 1 kohm (calibrate bench, extracted core, OTA and comparator schematic).
+
+While PD is high every analog block is off, VG is grounded and the code is held. The LNA's drain drifts up through its cascode meanwhile, so a wake-up starts from a drifted drain (row wake_drain_drift). When PD falls, a source follower from the replica drain to VG charges the gate line until the loop takes over. The settling time is taken on the LNA current, ICAL and IOUT1 to IOUT4, each against its own settled value before the power-down at the same code. In the last full run ICAL settled last at every corner (wake bench, extracted core, OTA and comparator schematic), because the off-chip 25 kohm and 10 pF alone take 1.15 us to settle to 1%.
+
+.. figure:: wakeup.png
+   :width: 600px
+
+   LNA current, IOUT1 to IOUT4 and ICAL after 40 us of power-down at tt and ss_cold, timed from PD falling (wake bench, extracted core, OTA and comparator schematic).
+
+7. Model, yield and drift
+=========================
+
+The Python model computes the trimmed currents from the reference current, the DAC's gain and base, the comparator's offset, the mismatch of the DAC units, the mirror and the replica, the temperature drift and the current noise from .noise runs. The model bench is one command bench that takes every parameter from block runs at the corner being judged, through the same device models and netlists as the other benches. Each sigma is taken from many instances of a block in one deck with the kit's mismatch switched on. The model then draws mismatch with a fixed seed.
+
+The model bench prints three figures for section 4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Figure
+     - Meaning
+   * - code_delta_lsb
+     - Calibrated code of the model against the code found by a transistor-level search at the same corner (row model_agreement)
+   * - drift_pct
+     - Worst drift of the trimmed ICAL from 0 to 85 C after calibration at 27 C (row temperature_drift)
+   * - yield_pct
+     - Share of draws with ICAL, IOUT1 to IOUT4 and the LNA current all within the specification's window (row calibration_yield)
+
+The histogram below shows the trimmed currents over the draws at tt. The LNA current spreads wider than the outputs, since the replica's two minimum-length fingers carry most of its mismatch.
+
+.. figure:: trim_histogram.png
+   :width: 600px
+
+   Trimmed ICAL, IOUT1 to IOUT4 and LNA current of the model over its mismatch draws at tt, against the trim limits (model bench).
+
+8. Layout
+=========
+
+The reference, the trim DAC and the mirror are drawn with klayout.db from the kit's layer rules (``make layout``). Each block passes the kit's KLayout DRC deck and Magic's full rules with no error and matches its schematic in LVS, in its own analog sign-off configuration. The sizes of the drawn blocks are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 18 64
+
+   * - Block
+     - Size
+     - Matching
+   * - seabias_ref
+     - 151.0 x 59.5 um
+     - MN1 at the centre of a 3 x 3 common-centroid array with the eight MN2 units, the sixteen PMOS mirror units in one row with dummies, R1 and R2 as 49 strips side by side with a dummy at each end
+   * - seabias_dac
+     - 127.2 x 164.4 um
+     - The 193 units in one common-centroid array inside a ring of dummies, bit 0 at the centre with the half cell either side, VSSA tap columns through the array
+   * - seabias_mirror
+     - 81.1 x 54.5 um
+     - The twelve units in one row with ICAL and IOUT1 to IOUT4 beside the input and a dummy at each end, the cascodes in a second row in the same order
+
+.. figure:: seabias_ref_layout.png
+   :width: 600px
+
+   Reference, seabias_ref.
+
+.. figure:: seabias_dac_layout.png
+   :width: 400px
+
+   Trim DAC, seabias_dac.
+
+.. figure:: seabias_mirror_layout.png
+   :width: 500px
+
+   Mirror, seabias_mirror.
+
+9. Open items
+=============
+
+Rows that are not met yet, and parts of the specification that are not built yet, are listed with their reasons in signoff/pending. CI prints that list at the end of every run, so the open items of a build are read there and not in this datasheet.
