@@ -173,12 +173,83 @@ While PD is high every analog block is off, VG is grounded and the code is held.
 
    LNA current, IOUT1 to IOUT4 and ICAL after 40 us of power-down at tt and ss_cold, timed from PD falling (wake bench, extracted core, OTA and comparator schematic).
 
-7. Model, yield and drift
+7. SAR logic
+============
+
+The search logic (rtl/seabias_sar.sv) is checked in three ways, each a command bench of signoff/seabias.toml with its rows in section 4.
+
+The self-checking testbench (benches/sar_bench.sv, in Icarus) surrounds the logic with a behavioural chain. The code and HALF set a current level, the ICAL node follows it with a time constant of 250 ns, and a latch decides 20 ns after each STROBE edge and holds CMP. The checks are grouped as in the table below, and the bench prints the number that failed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 62 20
+
+   * - Group
+     - Check
+     - Checks
+   * - code
+     - final code with the threshold at every code from 0 to 63 and at 0.25, 0.5 and 0.75 LSB above it, and beyond both ends
+     - 284
+   * - sat
+     - SAT against the final check's rule, on the same boots
+     - 284
+   * - done
+     - DONE rises once, on the expected rising edge of CLK
+     - 540
+   * - half
+     - HALF low at the six trial strobes, high at the check and after DONE
+     - 4880
+   * - strobe
+     - seven strobes in a search, none while PD is high
+     - 1104
+   * - trial
+     - the code under trial at every strobe
+     - 4340
+   * - settle
+     - ICAL within 1/128 LSB of its final level at every decision
+     - 4340
+   * - hold
+     - outputs unchanged after DONE through PD pulses of 0.3 and 5 us, with CLK running, stopped low and stopped high
+     - 588
+   * - restart
+     - code and SAT after a 0.3 us PD pulse at four places in each of the cycles 0 to 31, on both clock phases
+     - 512
+
+Note that the final check sets SAT for every threshold below 0.5 LSB, not only below 0, because it compares the code with HALF on. The testbench expects that.
+
+The reset test (benches/sar_reset.sv, in Icarus) starts six instances from the all-unknown state and counts the unknown output bits after RST_N is asserted, with PD high and CLK held low, held high or never driven, and with PD low and CLK running. It checks 58 samples of the ten outputs.
+
+The flow script (benches/sar_flow.py) runs the stock OpenROAD flow for sky130hd on the logic and times the routed design at the library's slow corner (ss, -40 C, 1.60 V) and fast corner (ff, 100 C, 1.95 V), one corner at a time, on the flow's extracted parasitics. CLK is constrained at 1 MHz with 5% early and late derates on cells and nets. CMP and the outputs get half a period on each side, because CMP is sampled two cycles after STROBE and the outputs hold a static code. RST_N and PD act without a clock, so their paths are bounded at 20 ns and their removal is not timed. The design has 25 flip-flops. Note that the flow extracts one nominal set of parasitics, which both corners share. The leakage is read from the typical Liberty.
+
+8. Model, yield and drift
 =========================
 
-The Python model computes the trimmed currents from the reference current, the DAC's gain and base, the comparator's offset, the mismatch of the DAC units, the mirror and the replica, the temperature drift and the current noise from .noise runs. The model bench is one command bench that takes every parameter from block runs at the corner being judged, through the same device models and netlists as the other benches. Each sigma is taken from many instances of a block in one deck with the kit's mismatch switched on. The model then draws mismatch with a fixed seed.
+The model (model/seabias_model.py) follows the trim path. The DAC gives I_T = g I_R (B + code + HALF/2) / D with D = 80, and ICAL is a fixed ratio of I_T into the 25 kohm resistor. The comparator trips when ICAL develops more than 0.5 V plus its offset, and the search runs as the logic runs it, MSB first, with HALF on after the last trial. The delivered currents are IOUT1 to IOUT4, each a mirror unit, and the LNA current, which is (N/M) times I_REP through the replica.
 
-The model bench prints three figures for section 4.
+The model bench (benches/model.py) takes every parameter from block runs at the corner that it judges, through the same device models and netlists as the other benches. The parameters and the runs that give them are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Parameter
+     - Block run
+   * - I_R, g, B, HALF's weight, ICAL / I_T
+     - reference, DAC and mirror in place with ammeters, operating points at nine codes with HALF off and three with HALF on
+   * - the same against temperature
+     - DC sweeps from 0 to 85 C at codes 0 and 63
+   * - IOUT, I_REP and LNA ratios
+     - one mirror fed with I_T, its I_REP into the OTA and replica, and the bench LNA on VG
+   * - mirror unit and replica sigma
+     - 40 such chains in one deck with the kit's mismatch switched on
+   * - DAC unit sigma
+     - 64 units at the DAC's gate voltage in one deck with mismatch
+   * - comparator offset and its sigma
+     - a successive-approximation search on INP, 0.25 mV resolution, on one comparator without mismatch and on 24 with mismatch in one deck
+
+The model draws 100,000 mismatch samples with a fixed seed. Each draw has its own DAC groups (each group's sigma falls as the square root of its unit count), mirror units, replica, comparator offset and precision resistor (uniform within 0.1%), and runs its own search. The bench also runs the transistor-level trim search of the trim bench at the same corner, without mismatch, and prints the difference of the two codes.
+
+The model bench prints the figures below, and section 4 holds their values.
 
 .. list-table::
    :header-rows: 1
@@ -187,20 +258,26 @@ The model bench prints three figures for section 4.
    * - Figure
      - Meaning
    * - code_delta_lsb
-     - Calibrated code of the model against the code found by a transistor-level search at the same corner (row model_agreement)
+     - calibrated code of the model against the transistor-level search at the same corner (row model_agreement)
    * - drift_pct
-     - Worst drift of the trimmed ICAL from 0 to 85 C after calibration at 27 C (row temperature_drift)
+     - worst drift of the trimmed ICAL from 0 to 85 C, with the code found at 27 C (row temperature_drift)
    * - yield_pct
-     - Share of draws with ICAL, IOUT1 to IOUT4 and the LNA current all within the specification's window (row calibration_yield)
+     - share of draws with ICAL, IOUT1 to IOUT4 and the LNA current all within 4% (row calibration_yield)
+   * - yield_outputs_pct, yield_lna_pct
+     - the same for ICAL and IOUT1 to IOUT4 alone, and for the LNA current alone
+   * - iout_noise_na, vg_noise_uv
+     - IOUT1's current noise and VG's voltage noise from 1 kHz to 10 MHz
 
-The histogram below shows the trimmed currents over the draws at tt. The LNA current spreads wider than the outputs, since the replica's two minimum-length fingers carry most of its mismatch.
+ngspice has no periodic noise analysis, so the noise figures come from .noise at the operating point with the code held and the comparator idle. They are an estimate for the clocked chain.
+
+The LNA current is held to the replica's own mismatch, which the trim cannot remove. Its yield is therefore low, and the outputs' yield is the figure that the trim sets. The histogram below shows the trimmed currents over the draws at tt.
 
 .. figure:: trim_histogram.png
    :width: 600px
 
    Trimmed ICAL, IOUT1 to IOUT4 and LNA current of the model over its mismatch draws at tt, against the trim limits (model bench).
 
-8. Layout
+9. Layout
 =========
 
 The reference, the trim DAC and the mirror are drawn with klayout.db from the kit's layer rules (``make layout``). Each block passes the kit's KLayout DRC deck and Magic's full rules with no error and matches its schematic in LVS, in its own analog sign-off configuration. The sizes of the drawn blocks are given in the table below.
@@ -237,7 +314,7 @@ The reference, the trim DAC and the mirror are drawn with klayout.db from the ki
 
    Mirror, seabias_mirror.
 
-9. Open items
-=============
+10. Open items
+==============
 
 Rows that are not met yet, and parts of the specification that are not built yet, are listed with their reasons in signoff/pending. CI prints that list at the end of every run, so the open items of a build are read there and not in this datasheet.

@@ -118,3 +118,15 @@ Each failure below was met in a simulation of the schematic, or of the extracted
 7.5 Contact cuts missing under bottom heads
    The cut array was given an upside-down box for heads below a row and drew no cuts. The cut function sorts its coordinates.
 
+
+8. Model
+========
+
+8.1 Model one code below the transistors at ss_cold
+   The model first took I_T from the DAC with its output held at VDDA - 1.2 V, and ICAL's ratio from a mirror fed by a bench source. At ss_cold the comparator's threshold lies 0.15 LSB above code 45, and the model returned 44. The model bench now runs the trim path in place (reference, DAC and mirror, with ammeters on I_R, I_T and ICAL), and the codes agree at every corner.
+
+8.2 Mirror off in the model's output deck
+   The ammeter on the reference's IBMIR output read a sink as negative, so the bench source that copies it pushed current into the cascode bias line, and the operating point found every mirror off. The ammeter now reads a sink as positive, and a bias that does not sink fails the bench.
+
+8.3 Offset search stuck at the end of its range
+   ngspice's ``reset`` restores every source that ``alter`` changed, so each trial of the comparator offset search saw the same input and the search walked to its end. The trials run without ``reset``.

@@ -36,7 +36,6 @@ module seabias_sar (
     logic [1:0] restart_sync;
     logic       search_rst_n;
     logic       restart_set;
-    logic       restart_flag;
     logic       restart;
     logic       strobe_clear;
     logic       strobe_next;
@@ -57,7 +56,8 @@ module seabias_sar (
     // ------------------------------------------------------------------------
 
     // The flag is set without a clock, so a PD pulse between edges or with
-    // CLK stopped is never lost. The search sees the synchronised copy.
+    // CLK stopped is never lost. It holds the search for two edges after PD
+    // falls.
     assign restart_set = pd | ~rst_n;
 
     always_ff @(posedge clk or posedge restart_set) begin
@@ -65,8 +65,7 @@ module seabias_sar (
         else             restart_sync <= {restart_sync[0], 1'b0};
     end
 
-    assign restart_flag = restart_sync[0];
-    assign restart      = restart_sync[1];
+    assign restart = restart_sync[1];
 
     // ------------------------------------------------------------------------
     // Search
@@ -112,11 +111,9 @@ module seabias_sar (
                 end
 
                 CHECK: begin
-                    // DONE also waits on the raw flag, so a PD pulse inside
-                    // the last cycle restarts the search instead of latching.
                     if (count != DECIDE) begin
                         count <= count + 3'd1;
-                    end else if (!restart_flag) begin
+                    end else begin
                         done <= 1'b1;
                         sat  <= (code == CODE_MAX && !cmp) || (code == CODE_MIN && cmp);
                     end
@@ -132,7 +129,7 @@ module seabias_sar (
     // ------------------------------------------------------------------------
 
     assign strobe_clear = pd | ~search_rst_n;
-    assign strobe_next  = state != WAIT && count == FIRE && !done && !restart && !restart_flag;
+    assign strobe_next  = state != WAIT && count == FIRE && !done && !restart;
 
     always_ff @(posedge clk or posedge strobe_clear) begin
         if (strobe_clear) strobe <= 1'b0;
