@@ -338,13 +338,13 @@ def limit_text(row):
 
 
 def status(row, values):
-    if row.stretch:
-        return "reported"
+    """A stretch row with a limit is printed against it but gates nothing."""
     if row.low is None and row.high is None:
         return "reported"
-    if all(margin(value, row.low, row.high) >= 0 for value in values):
-        return "met"
-    return "unmet"
+    met = all(margin(value, row.low, row.high) >= 0 for value in values)
+    if row.stretch:
+        return "met, stretch" if met else "unmet, stretch"
+    return "met" if met else "unmet"
 
 
 def characteristic(row, values, corners, source):

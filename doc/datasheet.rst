@@ -152,7 +152,7 @@ The characteristics are listed in the tables below, which doc/datasheet.py gener
 
 The trim DAC gives I_T = I_R (48 + code + HALF/2) / 80, so midscale (code 32, HALF off) passes I_R at unit gain. Code 0 gives 0.6 I_R and code 63 gives 1.39 I_R. The 20 uA target can therefore be reached while the untrimmed I_R lies between 14.4 and 33.3 uA. The reference's own row (seabias_ref in section 4) holds I_R between 15.2 and 31.7 uA on the extracted layout, which keeps 5% inside each end of that window.
 
-The CTAT term of the reference narrows the spread of I_R over the corners and flattens its drift after calibration. The spread of the current before trim, over mismatch samples at each corner, is the reported row pretrim_spread, and the DAC's window and step error are the rows dac_window and dac_step_error.
+The CTAT term of the reference narrows the spread of I_R over the corners and flattens its drift after calibration. The spread of the current before trim, over mismatch samples at each corner, is the reported row pretrim_spread, and the DAC's window and step error are the rows dac_window (whole chain) and the step row of seabias_dac (extracted layout, alone).
 
 6. Calibration and wake-up
 ==========================
@@ -166,7 +166,7 @@ The search keeps the largest code whose current lies below the target, and HALF,
 
    Code on B0 to B5 and ICAL during a cold-boot calibration at tt, with the clock at 1 MHz through 1 kohm (calibrate bench, extracted core, OTA and comparator schematic).
 
-While PD is high every analog block is off, VG is grounded and the code is held. The LNA's drain drifts up through its cascode meanwhile, so a wake-up starts from a drifted drain (row wake_drain_drift). When PD falls, a source follower from the replica drain to VG charges the gate line until the loop takes over. The settling time is taken on the LNA current, ICAL and IOUT1 to IOUT4, each against its own settled value before the power-down at the same code. In the last full run ICAL settled last at every corner (wake bench, extracted core, OTA and comparator schematic), because the off-chip 25 kohm and 10 pF alone take 1.15 us to settle to 1%.
+While PD is high every analog block is off, VG is grounded and the code is held. The LNA's drain drifts up through its cascode meanwhile, so a wake-up starts from a drifted drain (row wake_drain_drift). When PD falls, a source follower from the replica drain to VG charges the gate line until the loop takes over. The settling time is taken on the LNA current, ICAL and IOUT1 to IOUT4, each against its own settled value before the power-down at the same code. In the run of section 4 (wake bench, extracted core, OTA and comparator schematic) ICAL settled last at tt and ff_hot, because the off-chip 25 kohm and 10 pF alone take 1.15 us to settle to 1%. At ss_cold the LNA current settled last, at 1.93 us, because VG must climb to 1.29 V there.
 
 .. figure:: wakeup.png
    :width: 600px
@@ -317,4 +317,11 @@ The reference, the trim DAC and the mirror are drawn with klayout.db from the ki
 10. Open items
 ==============
 
-Rows that are not met yet, and parts of the specification that are not built yet, are listed with their reasons in signoff/pending. CI prints that list at the end of every run, so the open items of a build are read there and not in this datasheet.
+Rows that are not met, and parts of the specification that are not built, are listed with their reasons in signoff/pending, and CI prints that list at the end of every run. The points below are met or reported but fall short of a design target, or are left out of a figure.
+
+* The mirror was sized for an output-to-output sigma of 0.75% at ss_cold, half the limit. Its 30-sample runs read 0.81% to 0.88% there.
+* The comparator's offset sigma is about 1.4 mV against its 1 mV budget (model bench, 24 instances). The trimmed current stays inside the window, and the model's yield of the outputs is 100% at every corner.
+* The LNA current is held only to the replica's own mismatch. Its sigma is about 11% (model bench), so about a quarter of parts have it within 4%. It is reported and not judged.
+* J_opt contains no induced gate noise, because the kit's model has none in ngspice, and the poly neck between the finger and its contact head is left out of the gate resistance.
+* The SAR's flow shares one nominal set of extracted parasitics between its slow and fast corners.
+* The noise figures are .noise estimates at a held code, because ngspice has no periodic noise analysis.

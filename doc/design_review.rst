@@ -5,7 +5,7 @@ seabias design review
 1. Findings
 ===========
 
-The plan was reviewed against the specification before design work, by hand calculation with concrete failing cases. A second reading of the plan added the cases G1 to G3, and a review of the first cut and of the revised plan added R11 to R26. The table below gives each finding, its severity, the fix or the reason for none, and the bench that covers it. Unless a row says otherwise, its figures come from `signoff run signoff/seabias.toml` with the reference, the DAC and the mirror extracted from their layouts and the comparator and OTA as schematic.
+The plan was reviewed against the specification before design work, by hand calculation with concrete failing cases. A second reading of the plan added the cases G1 to G3, and reviews of the first cut, of the revised plan and of the model, logic and density work added R11 to R30. The table below gives each finding, its severity, the fix or the reason for none, and the bench that covers it. Unless a row says otherwise, its figures come from `signoff run signoff/seabias.toml` with the reference, the DAC and the mirror extracted from their layouts and the comparator and OTA as schematic.
 
 .. list-table::
    :header-rows: 1
@@ -20,7 +20,7 @@ The plan was reviewed against the specification before design work, by hand calc
      - The replica, a common-source stage of gain 10 to 30, inside a separate two-stage loop needs 30 to 180 pF of Miller capacitance, so VG slews for 2 to 12 us on wake-up, or oscillates with a practical 5 pF.
      - high
      - The replica is the OTA's second stage, with a 2 pF Miller capacitor from its drain to VG.
-     - ota bench in the whole chain with VDSENSE at 0.3 V, at the LNA's own level and at VDDA - 0.95 V: worst 60.9 deg at ss_cold. wake bench from VG = 0 at all three corners.
+     - ota bench in the whole chain with VDSENSE at 0.3 V, at the LNA's own level and at VDDA - 0.95 V: worst 52.9 deg at ss_cold with 0.45 um fingers (R27). wake bench from VG = 0 at all three corners.
    * - R2
      - The bench LNA fed from VDDA put over 1 mA into active_ua and its leakage into pd_na.
      - high
@@ -65,7 +65,7 @@ The plan was reviewed against the specification before design work, by hand calc
      - A 2 MHz crossover at 45 deg settles to 1% in 0.75 us, not 0.4 us.
      - low
      - The loop is designed for 60 deg.
-     - ota bench (at least 60.9 deg) and wake bench at every corner.
+     - ota bench (at least 52.9 deg with 0.45 um fingers) and wake bench at every corner.
    * - G1
      - After a long power-down at ss_cold the LNA's drain drifts to about 1 V through its cascode and I_REP pulls the replica drain to VDDA, so a PMOS first stage has no current left to raise VG.
      - high
@@ -79,7 +79,7 @@ The plan was reviewed against the specification before design work, by hand calc
    * - G3
      - I_REP was 20 uA in the mirror but up to 120 uA in the OTA, and a target of (N/M) times the actual I_REP hides a wrong density.
      - high
-     - I_REP is six 20 uA units everywhere, and the LNA target is N W_f J_opt = 1.927 mA with J_opt from the density bench.
+     - I_REP is six 20 uA units everywhere, and the LNA target is N W_f J_opt with J_opt from the density bench (1.908 mA with 0.45 um fingers).
      - calibrate bench, bias_error_pct against that target.
    * - R11
      - The mirror's lower devices had 0.136 V of VSD against a VDSAT of 0.144 V at ss_cold, and ICAL (at 0.5 V) and IOUT (near 0.9 V) differed by 0.43%.
@@ -94,8 +94,8 @@ The plan was reviewed against the specification before design work, by hand calc
    * - R13
      - The density sweep has no physical minimum, since the kit model has no gate resistance or induced gate noise.
      - high
-     - Not built yet. The density bench keeps its drain-noise sweep, and signoff/pending lists the missing noise sources.
-     - none yet.
+     - Each finger's gate resistance (poly at 48.2 ohm per square over W_f / 3L squares, plus one poly contact head of 145.3 ohm) is a resistor in series with the gate, with its thermal noise. At the old 0.79 um finger it moved J_opt from 76.2 to 148.1 uA/um. J_opt now grows with the finger's width, and the replica's 60 uA a finger meets it at W_f = 0.45 um, so the replica and the bench LNA were resized to 0.45 um fingers (N = 32, M = 2). The kit's nfet_01v8 runs in ngspice's BSIM4 4.5 code, which has no induced gate noise, so none is included.
+     - density bench at tt on the schematic: J_opt = 132.5 uA/um at W_f = 0.45 um, where the replica runs at 133.3 uA/um, and 68.0 uA/um with drain noise alone. Every other figure was run again at the new width (R27).
    * - R14
      - The delivered outputs after trim were never judged with mismatch, and about 60% of parts had the LNA current more than 4% off.
      - high
@@ -145,7 +145,7 @@ The plan was reviewed against the specification before design work, by hand calc
      - The 4 um2 DAC unit could not hold the major-carry step within half an LSB at 3 sigma.
      - medium
      - Units of 16 um2. The IR line then carries about 26 pF.
-     - dac bench, and the wake-up row on the extracted core: 1.81 us at ss_cold once the mirror got its wake-up clamp (seabias design failures, 4.5).
+     - dac bench, and the wake-up row on the extracted core: 1.81 us at ss_cold once the mirror got its wake-up clamp (seabias design failures, 4.5), and 1.93 us with 0.45 um fingers (R27).
    * - R24
      - The mirror's 80 um2 units measured 0.79% at tt and 0.96% at ss_cold against the plan's 0.75%.
      - medium
@@ -161,6 +161,27 @@ The plan was reviewed against the specification before design work, by hand calc
      - low
      - Bit 0 at the centre site, the half cell's two devices either side of it.
      - dac bench and LVS of seabias_dac.
+
+   * - R27
+     - At 0.45 um the replica runs at 133 uA/um, so VG sits near 1.2 V at tt and 1.29 V at ss_cold, and the gate line has further to slew on wake-up.
+     - medium
+     - None needed so far. The loop keeps its margin and the wake-up stays inside 2 us, with the least margin at ss_cold.
+     - ota bench: worst 52.9 deg at ss_cold, against 60.9 deg with 0.79 um fingers. wake bench: 1.70, 1.93 and 1.55 us at tt, ss_cold and ff_hot, against 1.72, 1.81 and 1.55 us.
+   * - R28
+     - With the model, the flow and the planted faults added, CI took 32 minutes against its 30-minute aim. The comparator fault alone reran 48 trim samples for 12 minutes, and the DAC's step error and the comparator's offset sigma were each measured twice.
+     - medium
+     - The DAC's step error is judged in signoff/seabias_dac.toml alone, the comparator's offset sigma comes from the model bench's 24 instances, the benches that make one long run have their rows first, and the comparator fault is caught by the model's output yield.
+     - CI time in the README.
+   * - R29
+     - The final check compares the code with HALF on, so SAT is set for a target below 0.5 LSB as well as below code 0.
+     - low
+     - None. The DAC's reach with HALF on runs from 0.5 to 63.5 LSB, and SAT marks a target outside it.
+     - sar_bench, groups code and sat.
+   * - R30
+     - The restart flag's raw copy was tested in the check and in the strobe, where the synchronised copy is always set with it, so the terms did nothing.
+     - low
+     - The redundant terms are removed.
+     - sar_bench (restart group) and the calibrate_pd bench.
 
 2. Open points
 ==============

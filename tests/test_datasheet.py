@@ -122,6 +122,9 @@ def test_a_value_on_its_limit_is_met_and_past_it_unmet():
     assert datasheet.status(row, [0.0, -1.0]) == "met"
     assert datasheet.status(row, [0.5, 0.0]) == "unmet"
     row.stretch = True
+    assert datasheet.status(row, [0.5]) == "unmet, stretch"
+    assert datasheet.status(row, [-0.5]) == "met, stretch"
+    row.high = None
     assert datasheet.status(row, [0.5]) == "reported"
 
 
