@@ -249,3 +249,21 @@ def test_histogram_counts_every_draw_in_range():
     assert counts[:, 2].sum() == 4
     assert counts[:, 3].sum() == 2
     assert counts[np.argmin(np.abs(counts[:, 0] - 0.25)), 1] == 1
+
+
+def test_offset_search_lowers_the_input_after_a_high_decision():
+    text = bench.comparator_deck("header.spice", "cells.spice", 2, 1.8, 5e-6)
+    control = text[text.index(".control"):]
+    first = control.index("meas tran d1 find v(cmp1)")
+    branch = control[first:first + 200].splitlines()
+    assert branch[1] == "if d1 gt 0.9"
+    assert branch[2] == "let x1 = x1 - 0.128"
+    assert branch[4] == "let x1 = x1 + 0.128"
+    assert control.count("tran 2n") == len(bench.OFFSET_STEPS_MV)
+    assert "reset" not in control.split()
+
+
+def test_offset_steps_halve_down_to_the_resolution():
+    steps = bench.OFFSET_STEPS_MV
+    assert all(later == earlier / 2 for earlier, later in zip(steps, steps[1:]))
+    assert bench.OFFSET_RANGE_MV == pytest.approx(2 * steps[0] - steps[-1])
