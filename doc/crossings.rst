@@ -33,7 +33,7 @@ The CI corners pair slow process with cold and low supply, and fast process with
      - -40 C
      - low
 
-Every row that those benches print was met at every crossing. The table below gives the figures from the run.
+Every row that those benches print was met at every crossing. The table below gives the figures from the run with the unit finger at 0.45 um. The gate-line loop has its least margin with slow devices at high supply (48.4 deg at ss_cold and 1.98 V), 3.4 deg above the limit. The cause was not analysed further.
 
 .. list-table::
    :header-rows: 1
@@ -46,10 +46,10 @@ Every row that those benches print was met at every crossing. The table below gi
      - ss_rc_low
    * - calibrated bias error (calibrate)
      - at most 4%
-     - 0.18%
-     - 0.49%
-     - 0.45%
-     - 1.30%
+     - 0.76%
+     - 0.46%
+     - 0.51%
+     - 0.62%
    * - cycles to DONE (calibrate)
      - at most 80
      - 31
@@ -106,10 +106,10 @@ Every row that those benches print was met at every crossing. The table below gi
      - 0.21 V
    * - gate-line phase margin, worst of three VDSENSE levels (ota)
      - at least 45 deg
-     - 58.1 deg
-     - 68.8 deg
-     - 67.0 deg
-     - 58.1 deg
+     - 48.4 deg
+     - 65.4 deg
+     - 62.6 deg
+     - 50.3 deg
    * - VG while PD is high (powerdown)
      - at most 10 mV
      - 0.05 mV
@@ -124,10 +124,10 @@ Every row that those benches print was met at every crossing. The table below gi
      - 0
    * - power-down supply current (supply)
      - at most 100 nA
-     - 2.3 nA
+     - 2.4 nA
      - 3.7 nA
-     - 3.3 nA
-     - 1.8 nA
+     - 4.2 nA
+     - 1.7 nA
    * - active supply current less outputs (supply)
      - at most 300 uA
      - 214 uA

@@ -121,7 +121,7 @@ The calibration bench runs the whole chain with the logic from a cold boot, with
 
 The mirror was sized for a sigma of 0.75% at ss_cold, half the limit. Its 30-sample runs read 0.81% to 0.88% there, which is within the spread of a 30-sample sigma of that target.
 
-The shortest bench of each block was also run once at the crossings of process against supply, temperature and passives (`make crossings`, outside CI), before the finger width changed to 0.45 um, and every row it printed was met there. The seabias corner crossings document gives the figures.
+The shortest bench of each block was also run once at the crossings of process against supply, temperature and passives (`make crossings`, outside CI), with the unit finger at 0.45 um, and every row it printed was met there. The least margin was the gate-line loop's, 48.4 deg at ss_cold and 1.98 V. The seabias corner crossings document gives the figures.
 
 Four planted faults are listed as [[fault]] entries, and each is caught in CI. They are a DAC unit whose drain is left off its bus in the layout (LVS of seabias_dac), the reference's start-up injector removed from schematic and layout (reference_startup), one device of the comparator's input pair at half width (calibration_yield_outputs; in the fault run of the model bench the offset that the model reads is -86 mV at tt, the model's code moves from 32 to 18 with the transistors', and the outputs' yield falls to 0), and HALF never set by the logic (logic_bench).
 
