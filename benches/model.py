@@ -50,19 +50,6 @@ NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 # ngspice
 # ----------------------------------------------------------------------------
 
-def read_prints(text, names):
-    """Values printed as 'name = number', each exactly once."""
-    values = {}
-    for name in names:
-        found = re.findall(rf"(?m)^{re.escape(name)}\s*=\s*(\S+)\s*$", text)
-        if len(found) != 1:
-            raise MeasureError(f"the log holds {len(found)} values of {name}")
-        if not re.fullmatch(NUMBER, found[0]):
-            raise MeasureError(f"{name} = {found[0]} is no number")
-        values[name] = float(found[0])
-    return values
-
-
 def mismatch_header(header):
     """A copy of the corner's header with the mismatch switch on, for decks of many instances."""
     text = Path(header).read_text()
@@ -171,7 +158,7 @@ def trim_path_block(folder, vdd, header, netlist):
     output = trim.simulate(folder, "model_trim_path", text)
     names = [f"{kind}_c{code}_h{half}" for half, codes in [(0, FIT_CODES), (1, HALF_CODES)]
              for code in codes for kind in ["it", "ir", "ical"]]
-    values = read_prints(output, names + ["ibota", "ibmir", "ibcmp"])
+    values = trim.read_log(output, names + ["ibota", "ibmir", "ibcmp"])
     if min(values["ibota"], values["ibmir"], values["ibcmp"]) <= 0:
         raise MeasureError("a bias output of the reference does not sink current")
     ir = float(np.mean([values[f"ir_c{code}_h0"] for code in FIT_CODES]))
@@ -258,19 +245,17 @@ def chain_ratios(values, index, it):
     return {"ical": ical / it, "iout": [current / it for current in iout], "rep": rep / it, "lna": lna / rep}
 
 
-def outputs_block(folder, vdd, header, netlist, bias, it):
+def outputs_block(folder, vdd, header, mismatch, netlist, bias, it):
     """The outputs against ICAL with no mismatch, then the sigmas from many instances.
 
     The ratios to ICAL are kept, because ICAL's own ratio to I_T comes from
     the trim path in place.
     """
     text, names = outputs_deck(header, netlist, 1, vdd, it, bias)
-    nominal = chain_ratios(read_prints(trim.simulate(folder, "model_outputs", text), names), 0, it)
+    nominal = chain_ratios(trim.read_log(trim.simulate(folder, "model_outputs", text), names), 0, it)
 
-    folder_header = folder / "mismatch_header.spice"
-    folder_header.write_text(mismatch_header(header))
-    text, names = outputs_deck(folder_header, netlist, MIRROR_INSTANCES, vdd, it, bias)
-    values = read_prints(trim.simulate(folder, "model_outputs_mismatch", text), names)
+    text, names = outputs_deck(mismatch, netlist, MIRROR_INSTANCES, vdd, it, bias)
+    values = trim.read_log(trim.simulate(folder, "model_outputs_mismatch", text), names)
     chains = [chain_ratios(values, k, it) for k in range(MIRROR_INSTANCES)]
 
     # Only differences between units survive the trim, so a unit's sigma is
@@ -299,7 +284,7 @@ def unit_geometry():
     return float(found.group(1)), float(found.group(2))
 
 
-def units_block(folder, vdd, header, ir):
+def units_block(folder, vdd, mismatch, ir):
     width, length = unit_geometry()
     area = 0.29 * width
     perimeter = 2 * (width + 0.29)
@@ -308,11 +293,9 @@ def units_block(folder, vdd, header, ir):
     body += [f"XD{k} g g 0 0 sky130_fd_pr__nfet_01v8 {device}" for k in range(DIODE_UNITS)]
     body += [f"VU{k} d d{k} 0\nXU{k} d{k} g 0 0 sky130_fd_pr__nfet_01v8 {device}" for k in range(UNIT_INSTANCES)]
     names = [f"i(vu{k})" for k in range(UNIT_INSTANCES)]
-    folder_header = folder / "mismatch_header.spice"
-    folder_header.write_text(mismatch_header(header))
-    text = "\n".join(["model: DAC units", f'.include "{folder_header}"', "", *body, "", ".control",
+    text = "\n".join(["model: DAC units", f'.include "{mismatch}"', "", *body, "", ".control",
                       "set num_threads=1", "op", *(f"print {name}" for name in names), ".endc", ".end", ""])
-    values = np.array(list(read_prints(trim.simulate(folder, "model_units", text), names).values()))
+    values = np.array(list(trim.read_log(trim.simulate(folder, "model_units", text), names).values()))
     if np.any(values <= 0):
         raise MeasureError("a DAC unit carries no current")
     return float(np.std(values, ddof=1) / np.mean(values))
@@ -340,16 +323,14 @@ def comparator_deck(header, netlist, count, vdd, ibcmp):
     return deck("model: comparator offsets", header, netlist, "\n".join(body), "\n".join(control))
 
 
-def comparator_block(folder, vdd, header, netlist, ibcmp):
+def comparator_block(folder, vdd, header, mismatch, netlist, ibcmp):
     """The input that flips each comparator, by a search on its INP; the last step is the resolution."""
     text = comparator_deck(header, netlist, 1, vdd, ibcmp)
-    nominal = read_prints(trim.simulate(folder, "model_comparator", text), ["x0"])["x0"]
+    nominal = trim.read_log(trim.simulate(folder, "model_comparator", text), ["x0"])["x0"]
 
-    folder_header = folder / "mismatch_header.spice"
-    folder_header.write_text(mismatch_header(header))
-    text = comparator_deck(folder_header, netlist, COMPARATOR_INSTANCES, vdd, ibcmp)
+    text = comparator_deck(mismatch, netlist, COMPARATOR_INSTANCES, vdd, ibcmp)
     names = [f"x{k}" for k in range(COMPARATOR_INSTANCES)]
-    offsets = np.array(list(read_prints(trim.simulate(folder, "model_comparator_mismatch", text), names).values()))
+    offsets = np.array(list(trim.read_log(trim.simulate(folder, "model_comparator_mismatch", text), names).values()))
     limit = (OFFSET_RANGE_MV - OFFSET_STEPS_MV[-1]) * 1e-3
     if abs(nominal) >= limit or np.any(np.abs(offsets) >= limit):
         raise MeasureError(f"a comparator offset reached the end of the {OFFSET_RANGE_MV:g} mV search")
@@ -428,10 +409,13 @@ def main():
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
 
+    mismatch = folder / "mismatch_header.spice"
+    mismatch.write_text(mismatch_header(header))
+
     dac, dac_sweep = trim_path_block(folder, vdd, header, netlist)
-    outputs = outputs_block(folder, vdd, header, netlist, dac, IOUT_TARGET)
-    unit_sigma = units_block(folder, vdd, header, dac["ir_a"])
-    offset, offset_sigma = comparator_block(folder, vdd, header, netlist, dac["ibcmp_a"])
+    outputs = outputs_block(folder, vdd, header, mismatch, netlist, dac, IOUT_TARGET)
+    unit_sigma = units_block(folder, vdd, mismatch, dac["ir_a"])
+    offset, offset_sigma = comparator_block(folder, vdd, header, mismatch, netlist, dac["ibcmp_a"])
 
     parameters = {
         "ir_a": dac["ir_a"], "gain": dac["gain"], "base": dac["base"], "diode": DIODE_UNITS,

@@ -104,7 +104,7 @@ def read_log(text, names=NAMES):
     """The values that the control section printed, each exactly once."""
     values = {}
     for name in names:
-        found = re.findall(rf"(?m)^{name}\s*=\s*(\S+)(?:\s+from=.*)?\s*$", text)
+        found = re.findall(rf"(?m)^{re.escape(name)}\s*=\s*(\S+)(?:\s+from=.*)?\s*$", text)
         if len(found) != 1:
             raise MeasureError(f"the log holds {len(found)} values of {name}")
         try:

@@ -145,13 +145,12 @@ def sar_search(comparator_high):
     comparator_high(code) returns an array of decisions, one for each draw.
     """
     trial = MIDSCALE
-    code = np.full(np.shape(comparator_high(MIDSCALE)), MIDSCALE, dtype=int)
+    code = MIDSCALE
     while trial:
         high = np.asarray(comparator_high(code), dtype=bool)
         code = np.where(high, code & ~trial, code)
         trial >>= 1
         code = code | trial
-    # the last pass sets no new bit, so the trial bit 0 was decided above
     return code
 
 

@@ -192,15 +192,18 @@ def test_parameter_file(tmp_path):
 # Model bench readers
 # ----------------------------------------------------------------------------
 
-def test_read_prints_known_and_bad():
-    text = "it_c0_h0 = 1.196814e-05\nx3 = -2.5e-04\nnoise line\n"
-    assert bench.read_prints(text, ["it_c0_h0", "x3"]) == {"it_c0_h0": 1.196814e-05, "x3": -2.5e-4}
+def test_printed_values_known_and_bad():
+    text = "it_c0_h0 = 1.196814e-05\nx3 = -2.5e-04\ni(vc0) = 2.0e-05\nnoise line\n"
+    assert bench.trim.read_log(text, ["it_c0_h0", "x3", "i(vc0)"]) == {
+        "it_c0_h0": 1.196814e-05, "x3": -2.5e-4, "i(vc0)": 2.0e-05}
     with pytest.raises(MeasureError):
-        bench.read_prints(text, ["x4"])
+        bench.trim.read_log(text, ["x4"])
     with pytest.raises(MeasureError):
-        bench.read_prints(text + "x3 = 1e-4\n", ["x3"])
+        bench.trim.read_log(text + "x3 = 1e-4\n", ["x3"])
     with pytest.raises(MeasureError):
-        bench.read_prints("x3 = 1.2e-4V\n", ["x3"])
+        bench.trim.read_log("x3 = 1.2e-4V\n", ["x3"])
+    with pytest.raises(MeasureError):
+        bench.trim.read_log("ivc0 = 2.0e-05\n", ["i(vc0)"])
 
 
 def test_mismatch_header_turns_the_switch_on(tmp_path):
