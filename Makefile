@@ -36,27 +36,15 @@ signoff: cosim layout
 # Corner crossings, outside CI
 # ----------------------------------------------------------------------------
 
-# Each crossing is a corner and a value moved off it; the passives' crossings
-# are corners of their own in crossings/seabias_crossings.toml.
-CROSSING_CONFIG  := crossings/seabias_crossings.toml
-CROSSING_BENCHES := startup reference refloop dac mirror comparator ota powerdown supply calibrate
-CROSSINGS        := ss_cold@vdd=1.98 ff_hot@vdd=1.62 ff_rc_high ss_rc_low
+# Every crossing of process, supply, temperature and passives for the loops,
+# the start-up and the wake-up, a reasoned subset for the other benches
+# (benches/crossings.py), on every core.
+CROSSING_BENCHES := ota,refloop,startup,wake,reference,dac,mirror,comparator,powerdown,supply,calibrate
 CROSSING_DIR     := $(BUILD)/crossings
 
 crossings: cosim layout
 	rm -rf $(CROSSING_DIR)
-	mkdir -p $(CROSSING_DIR)
-	@for crossing in $(CROSSINGS); do \
-	    corner=$${crossing%%@*}; at=$${crossing#$$corner}; at=$${at#@}; \
-	    for bench in $(CROSSING_BENCHES); do \
-	        log=$(CROSSING_DIR)/$$bench.$$corner$${at:+.$$at}.log; \
-	        echo "$$bench at $$corner $$at"; \
-	        signoff sim $(CROSSING_CONFIG) $$bench --corner $$corner --samples 0 $${at:+--at $$at} >$$log 2>&1 \
-	            || echo "$$bench at $$corner $$at: signoff sim exited with $$?" >>$$log; \
-	    done; \
-	done
-	grep -h "^row \|exited with" $(CROSSING_DIR)/*.log | sort >$(CROSSING_DIR)/summary.txt
-	cat $(CROSSING_DIR)/summary.txt
+	python3 benches/crossings.py $(CROSSING_DIR) --benches $(CROSSING_BENCHES)
 
 # ----------------------------------------------------------------------------
 # Layout of the analog blocks
