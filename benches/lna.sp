@@ -4,7 +4,7 @@
 
 * unit finger width, the replica's in seabias_ota.sp, and LNA finger count;
 * density.py and post.py read them here
-.param wf=0.45 nlna=32 vcas=1.25
+.param wf=0.45 nlna=32 vcas=1.33
 
 * LNA with its cascode, choke, decoupling and drain sense
 .subckt bench_lna VG VDSENSE LSUP VSSA

@@ -1,6 +1,6 @@
 ota loop gain of the gate line in the whole chain
 * ----------------------------------------------------------------------------
-* ota.sp  gate-line loop stability at three VDSENSE levels
+* ota.sp  gate-line loop stability over the VDSENSE range
 * ----------------------------------------------------------------------------
 
 .include chain_rig.sp
@@ -25,103 +25,128 @@ VINJ inj      0       dc 0 ac 1
 LBRS lnasense vdsense 1e6
 CGND vdsense  0       1
 
-.save v(vdda) v(irep) v(sense) v(lnasense) v(vdsense) v(vg) i(vir) i(virep) i(viota) i(viln)
+.save v(vdda) v(irep) v(sense) v(lnasense) v(vdsense) v(vg) v(xlna.vcas) i(vir) i(virep) i(viota) i(viln)
+
+* code found by the calibration at this corner
+.include search.sp
 
 * ----------------------------------------------------------------------------
-* Loop gain at the LNA's own VDSENSE, then at both ends of its range
+* Loop gain at three VDSENSE levels, calibrated code then midscale
 * ----------------------------------------------------------------------------
+
+* The levels are the LNA's own drain at the bench cascode gate, the bottom of
+* the range (0.45 V) and its top (VDDA - 0.95 V). The cascode gate is stepped
+* three times to reach a level, since the LNA drain follows it almost one for
+* one. At midscale the LNA's own level is the drain found at the calibrated
+* code, reached the same way.
 
 .control
 set num_threads=1
+set pass = 0
+set own = 0
+repeat 2
 
-* LNA as it is
-op
-let vdsense_v = v(vdsense)
-let vg_v = v(vg)
-let ir_ua = i(vir) * 1e6
-let replica_ua = i(virep) * 1e6
-let lna_current_ma = i(viln) * 1e3
-let lna_tracking_pct = (lna_current_ma * 1e3 / (16 * replica_ua) - 1) * 100
-let replica_offset_mv = (v(irep) - v(vdsense)) * 1e3
-let ota_supply_ua = i(viota) * 1e6
-print vdsense_v vg_v ir_ua replica_ua lna_current_ma lna_tracking_pct replica_offset_mv ota_supply_ua
+  if $pass = 1
+    alter vb0 dc = 0
+    alter vb1 dc = 0
+    alter vb2 dc = 0
+    alter vb3 dc = 0
+    alter vb4 dc = 0
+    alter vb5 dc = $high
+    alter vbh dc = 0
+  end
 
-* A loop gain that is negative at DC starts near -180 deg, and so reads as a
-* negative margin rather than a good one.
-ac dec 50 10 1e9
-let loop = -(v(irep) - v(lnasense)) / v(sense)
-let gain_db = db(loop)
-let phase_deg = 180 / pi * cph(loop)
-let phase_deg = phase_deg - 360 * (phase_deg[0] gt 90)
-let dc_gain_db = gain_db[0]
-let dc_phase_deg = phase_deg[0]
-print dc_gain_db dc_phase_deg
-meas ac ugf_nominal when gain_db=0 fall=1
-meas ac phase_nominal find phase_deg at=$&ugf_nominal
-let phase_margin_deg = 180 + phase_nominal
-let ugf_mhz = ugf_nominal / 1e6
-print phase_margin_deg ugf_mhz
+  set level = 0
+  repeat 3
+    op
+    set target = 0
+    if $pass = 1
+      set target = $own
+    end
+    if $level = 1
+      set target = 0.45
+    end
+    if $level = 2
+      let top = v(vdda) - 0.95
+      set target = "$&top"
+    end
+    if $target > 0
+      let cascode = v(xlna.vcas)
+      set cascode = "$&cascode"
+      repeat 2
+        let stepped = $cascode + $target - v(vdsense)
+        set cascode = "$&stepped"
+        alter v.xlna.vcas dc = $cascode
+        op
+      end
+    end
 
-* low end of VDSENSE
-* The cascode gate is stepped three times to bring VDSENSE to each end, since
-* the LNA drain follows the cascode gate almost one for one.
-set cascode = 1.25
-set target = 0.3
-repeat 3
-  op
-  let stepped = $cascode + $target - v(vdsense)
-  set cascode = "$&stepped"
-  alterparam vcas = $cascode
-  reset
+    let vdsense_v = v(vdsense)
+    let headroom_v = v(vdda) - v(vg)
+    let replica_ua = i(virep) * 1e6
+    let replica_offset_mv = (v(irep) - v(vdsense)) * 1e3
+    if $pass = 0
+      if $level = 0
+        set own = "$&vdsense_v"
+        let lna_drain_v = vdsense_v
+        let lna_drain_margin_v = min(lna_drain_v - 0.45, v(vdda) - 0.95 - lna_drain_v)
+        let ir_ua = i(vir) * 1e6
+        let lna_current_ma = i(viln) * 1e3
+        let lna_tracking_pct = (lna_current_ma * 1e3 / (16 * replica_ua) - 1) * 100
+        let ota_supply_ua = i(viota) * 1e6
+        print lna_drain_v lna_drain_margin_v ir_ua lna_current_ma lna_tracking_pct ota_supply_ua
+      end
+      print vdsense_v headroom_v replica_ua replica_offset_mv
+    else
+      let midscale_vdsense_v = vdsense_v
+      let midscale_replica_ua = replica_ua
+      let midscale_offset_mv = replica_offset_mv
+      print midscale_vdsense_v midscale_replica_ua midscale_offset_mv
+    end
+
+    * A loop gain that is negative at DC starts near -180 deg, and so reads
+    * as a negative margin rather than a good one.
+    ac dec 50 10 1e9
+    let loop = -(v(irep) - v(lnasense)) / v(sense)
+    let gain_db = db(loop)
+    let phase_deg = 180 / pi * cph(loop)
+    let phase_deg = phase_deg - 360 * (phase_deg[0] gt 90)
+
+    * A loop whose gain never reaches unity cannot oscillate. It reads
+    * 180 deg at 0 MHz, and so fails the unity-gain row rather than a margin.
+    let margin_deg = 180
+    let crossing_mhz = 0
+    if vecmax(gain_db) gt 0
+      meas ac ugf when gain_db=0 fall=1
+      meas ac phase_ugf find phase_deg at=$&ugf
+      let margin_deg = 180 + phase_ugf
+      let crossing_mhz = ugf / 1e6
+    end
+    if $pass = 0
+      let dc_gain_db = gain_db[0]
+      let phase_margin_deg = margin_deg
+      let ugf_mhz = crossing_mhz
+      print dc_gain_db phase_margin_deg ugf_mhz
+
+      * The replica's drain sits (VG - VNC) / A1 off VDSENSE, and VG - VNC
+      * reaches 0.9 V, so a 10 mV offset needs A1 = T / A2 of 90 or more.
+      let replica_gain = mag(-(v(irep)[0] - v(lnasense)[0]) / v(vg)[0])
+      let gain_needed_db = 20 * log10(90 * replica_gain)
+      let gain_margin_db = dc_gain_db - gain_needed_db
+      print replica_gain gain_needed_db gain_margin_db
+    else
+      let midscale_gain_db = gain_db[0]
+      let midscale_margin_deg = margin_deg
+      let midscale_ugf_mhz = crossing_mhz
+      print midscale_gain_db midscale_margin_deg midscale_ugf_mhz
+    end
+
+    let next = $level + 1
+    set level = "$&next"
+  end
+  let next = $pass + 1
+  set pass = "$&next"
 end
-op
-let vdsense_v = v(vdsense)
-let replica_offset_mv = (v(irep) - v(vdsense)) * 1e3
-print vdsense_v replica_offset_mv
-
-ac dec 50 10 1e9
-let loop = -(v(irep) - v(lnasense)) / v(sense)
-let gain_db = db(loop)
-let phase_deg = 180 / pi * cph(loop)
-let phase_deg = phase_deg - 360 * (phase_deg[0] gt 90)
-let dc_gain_db = gain_db[0]
-let dc_phase_deg = phase_deg[0]
-print dc_gain_db dc_phase_deg
-meas ac ugf_low when gain_db=0 fall=1
-meas ac phase_low find phase_deg at=$&ugf_low
-let phase_margin_deg = 180 + phase_low
-let ugf_mhz = ugf_low / 1e6
-print phase_margin_deg ugf_mhz
-
-* high end of VDSENSE
-op
-let top = v(vdda) - 0.95
-set target = "$&top"
-repeat 3
-  op
-  let stepped = $cascode + $target - v(vdsense)
-  set cascode = "$&stepped"
-  alterparam vcas = $cascode
-  reset
-end
-op
-let vdsense_v = v(vdsense)
-let replica_offset_mv = (v(irep) - v(vdsense)) * 1e3
-print vdsense_v replica_offset_mv
-
-ac dec 50 10 1e9
-let loop = -(v(irep) - v(lnasense)) / v(sense)
-let gain_db = db(loop)
-let phase_deg = 180 / pi * cph(loop)
-let phase_deg = phase_deg - 360 * (phase_deg[0] gt 90)
-let dc_gain_db = gain_db[0]
-let dc_phase_deg = phase_deg[0]
-print dc_gain_db dc_phase_deg
-meas ac ugf_high when gain_db=0 fall=1
-meas ac phase_high find phase_deg at=$&ugf_high
-let phase_margin_deg = 180 + phase_high
-let ugf_mhz = ugf_high / 1e6
-print phase_margin_deg ugf_mhz
 .endc
 
 .end

@@ -8,28 +8,32 @@
 * VREFCAL stands for the comparator's decision, as the logic takes it: MSB
 * first, a high ICAL clears the bit, HALF on at the end.
 
-.save v(ical) v(vrefcal)
+* The code's sources are altered rather than their parameters, so that no
+* trial reloads the circuit. A later reset returns them to midscale.
+
+.save v(vdda) v(ical) v(vrefcal)
 
 .control
 set num_threads=1
-let code_found = 0
-let weight = 32
-let bit = 5
-alterparam c5=0
-reset
-while bit ge 0
-  alterparam c$&bit=1
-  reset
+op
+let high = v(vdda)
+set high = "$&high"
+alter vb5 dc = 0
+set code = 0
+set weight = 32
+foreach bit 5 4 3 2 1 0
+  alter vb$bit dc = $high
   op
   if v(ical) gt v(vrefcal)
-    alterparam c$&bit=0
+    alter vb$bit dc = 0
   else
-    let code_found = code_found + weight
+    let sum = $code + $weight
+    set code = "$&sum"
   end
-  let weight = weight / 2
-  let bit = bit - 1
+  let half = $weight / 2
+  set weight = "$&half"
 end
-alterparam ch=1
-reset
+alter vbh dc = $high
+let code_found = $code
 print code_found
 .endc
