@@ -4,7 +4,7 @@
 
 BUILD := build
 
-.PHONY: all cosim calibrate test pytest signoff layout layout-png crossings flow datasheet clean
+.PHONY: all cosim calibrate test pytest signoff layout layout-png crossings loop-samples flow datasheet clean
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -45,6 +45,14 @@ CROSSING_DIR     := $(BUILD)/crossings
 crossings: cosim layout
 	rm -rf $(CROSSING_DIR)
 	python3 benches/crossings.py $(CROSSING_DIR) --benches $(CROSSING_BENCHES)
+
+# 100 fixed-seed samples of the gate-line loop at the crossing where VG needs
+# its most (ss, 1.62 V, 85 C, R and C low), outside CI
+LOOP_SAMPLES_DIR := $(BUILD)/loop_samples
+
+loop-samples: cosim layout
+	rm -rf $(LOOP_SAMPLES_DIR)
+	signoff sim signoff/seabias_loop.toml ota --corner ss_hot_low_supply --samples 100 --out $(LOOP_SAMPLES_DIR)
 
 # ----------------------------------------------------------------------------
 # Layout of the analog blocks

@@ -42,7 +42,7 @@ The blocks and their functions are listed in the table below.
    * - comparator
      - Low-Vt PMOS preamplifier, StrongARM latch and set-reset output, fired by STROBE.
    * - gate-line OTA
-     - PMOS-input first stage with the replica (M = 2 unit fingers) as its second stage, a 2 pF Miller capacitor and a VG start-up follower.
+     - Low-Vt PMOS-input symmetric first stage with cascoded NMOS mirrors, the replica (M = 2 unit fingers) as its second stage, a 3.2 pF Miller capacitor behind a 12 kohm nulling resistor, and a VG start-up follower.
    * - mirror
      - Low-voltage PMOS cascode with twelve 20 uA units (input, ICAL, six for I_REP, IOUT1 to IOUT4) and a wake-up clamp on its gate line.
    * - SAR logic
@@ -83,7 +83,7 @@ The top cell seabias has the pins below. VDDA and VSSA are one supply domain for
      - 0.5 V calibration reference, fed through 1 kohm
    * - VDSENSE
      - input
-     - LNA drain, sensed through 50 kohm, from 0.3 V to VDDA - 0.95 V
+     - LNA drain, sensed through 50 kohm, from 0.45 V to VDDA - 0.95 V. Below 0.45 V the unit finger at J_opt is in triode at ss and 85 C. The top is set by the input pair's tail headroom.
    * - VG
      - output
      - Gate line, with 10 pF to VSSA at the LNA and a 5 kohm choke into the LNA's gate
@@ -166,14 +166,21 @@ The search keeps the largest code whose current lies below the target, and HALF,
 
    Code on B0 to B5 and ICAL during a cold-boot calibration at tt, with the clock at 1 MHz through 1 kohm (calibrate bench, extracted core, OTA and comparator schematic).
 
-While PD is high every analog block is off, VG is grounded and the code is held. The LNA's drain drifts up through its cascode meanwhile, so a wake-up starts from a drifted drain (row wake_drain_drift). When PD falls, a source follower from the replica drain to VG charges the gate line until the loop takes over. The settling time is taken on the LNA current, ICAL and IOUT1 to IOUT4, each against its own settled value before the power-down at the same code. In the run of section 4 (wake bench, extracted core, OTA and comparator schematic) ICAL settled last at tt and ff_hot, because the off-chip 25 kohm and 10 pF alone take 1.15 us to settle to 1%. At ss_cold the LNA current settled last, at 1.93 us, because VG must climb to 1.29 V there.
+While PD is high every analog block is off, VG is grounded and the code is held. The LNA's drain drifts up through its cascode meanwhile, so a wake-up starts from a drifted drain (row wake_drain_drift). When PD falls, a source follower from the replica drain to VG charges the gate line until the loop takes over. The settling time is taken on the LNA current, ICAL and IOUT1 to IOUT4, each against its own settled value before the power-down at the same code. In the run of section 4 (wake bench, extracted core, OTA and comparator schematic) ICAL settled last at tt and ff_hot, because the off-chip 25 kohm and 10 pF alone take 1.15 us to settle to 1%. At ss_cold the LNA current settled last, at 1.93 us, because VG must climb to 1.33 V there.
 
 .. figure:: wakeup.png
    :width: 600px
 
    LNA current, IOUT1 to IOUT4 and ICAL after 40 us of power-down at tt and ss_cold, timed from PD falling (wake bench, extracted core, OTA and comparator schematic).
 
-7. SAR logic
+7. Gate-line loop
+=================
+
+The gate line is a two-stage Miller loop whose second stage is the replica itself. The first stage is a symmetric OTA with a low-Vt PMOS input pair on a 15 uA tail, NMOS mirrors with cascodes that hold each output at its diode's VGS, and a PMOS output device of W/L 60 that keeps its current within 0.13 V of VDDA. The Miller capacitor (3.2 pF) runs from the replica's drain to VG behind a 12 kohm res_high_po, which lies above 1/gm of the replica at every corner and so turns the capacitor's zero into a left-half-plane one near the replica's second pole. The seabias gate-line loop document gives the analysis, with its poles, zeros and offset at each corner.
+
+The loop is judged at the code that the calibration finds at each corner, with VDSENSE at 0.45 V, at the LNA's own drain and at VDDA - 0.95 V, in the whole chain (ota bench). Its rows are in section 4: the margin at least 55 deg, the replica's drain within 10 mV of VDSENSE, the DC gain at least 90 times the replica's own gain, the unity-gain frequency between 1.5 and 7.5 MHz, and at least 45 deg at the midscale code that the search starts from. signoff/seabias_loop.toml runs the same bench at the two crossings that limit the loop (ss, 1.62 V, 85 C and ss, 1.98 V, -40 C, both with R and C low) and reports the least VDDA - VG and the offset over 16 fixed-seed samples at the first. A run of 100 fixed-seed samples there (``make loop-samples``) is recorded in the gate-line loop document.
+
+8. SAR logic
 ============
 
 The search logic (rtl/seabias_sar.sv) is checked in three ways, each a command bench of signoff/seabias.toml with its rows in section 4.
@@ -221,7 +228,7 @@ The reset test (benches/sar_reset.sv, in Icarus) starts six instances from the a
 
 The flow script (benches/sar_flow.py) runs the stock OpenROAD flow for sky130hd on the logic and times the routed design at the library's slow corner (ss, -40 C, 1.60 V) and fast corner (ff, 100 C, 1.95 V), one corner at a time, on the flow's extracted parasitics. CLK is constrained at 1 MHz with 5% early and late derates on cells and nets. CMP and the outputs get half a period on each side, because CMP is sampled two cycles after STROBE and the outputs hold a static code. RST_N and PD act without a clock, so their paths are bounded at 20 ns and their removal is not timed. The design has 25 flip-flops. Note that the flow extracts one nominal set of parasitics, which both corners share. The leakage is read from the typical Liberty.
 
-8. Model, yield and drift
+9. Model, yield and drift
 =========================
 
 The model (model/seabias_model.py) follows the trim path. The DAC gives I_T = g I_R (B + code + HALF/2) / D with D = 80, and ICAL is a fixed ratio of I_T into the 25 kohm resistor. The comparator trips when ICAL develops more than 0.5 V plus its offset, and the search runs as the logic runs it, MSB first, with HALF on after the last trial. The delivered currents are IOUT1 to IOUT4, each a mirror unit, and the LNA current, which is (N/M) times I_REP through the replica.
@@ -277,8 +284,8 @@ The LNA current is held to the replica's own mismatch, which the trim cannot rem
 
    Trimmed ICAL, IOUT1 to IOUT4 and LNA current of the model over its mismatch draws at tt, against the trim limits (model bench).
 
-9. Layout
-=========
+10. Layout
+==========
 
 The reference, the trim DAC and the mirror are drawn with klayout.db from the kit's layer rules (``make layout``). Each block passes the kit's KLayout DRC deck and Magic's full rules with no error and matches its schematic in LVS, in its own analog sign-off configuration. The sizes of the drawn blocks are given in the table below.
 
@@ -314,7 +321,7 @@ The reference, the trim DAC and the mirror are drawn with klayout.db from the ki
 
    Mirror, seabias_mirror.
 
-10. Open items
+11. Open items
 ==============
 
 Rows that are not met, and parts of the specification that are not built, are listed with their reasons in signoff/pending, and CI prints that list at the end of every run. The points below are met or reported but fall short of a design target, or are left out of a figure.

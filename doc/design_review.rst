@@ -5,7 +5,7 @@ seabias design review
 1. Findings
 ===========
 
-The plan was reviewed against the specification before design work, by hand calculation with concrete failing cases. A second reading of the plan added the cases G1 to G3, and reviews of the first cut, of the revised plan and of the model, logic and density work added R11 to R30. The table below gives each finding, its severity, the fix or the reason for none, and the bench that covers it. Unless a row says otherwise, its figures come from `signoff run signoff/seabias.toml` with the reference, the DAC and the mirror extracted from their layouts and the comparator and OTA as schematic.
+The plan was reviewed against the specification before design work, by hand calculation with concrete failing cases. A second reading of the plan added the cases G1 to G3, and reviews of the first cut, of the revised plan and of the model, logic and density work added R11 to R30. A review with planted slips and the sweep of the crossings added R40 and R42 to R46. The table below gives each finding, its severity, the fix or the reason for none, and the bench that covers it. Unless a row says otherwise, its figures come from `signoff run signoff/seabias.toml` with the reference, the DAC and the mirror extracted from their layouts and the comparator and OTA as schematic.
 
 .. list-table::
    :header-rows: 1
@@ -20,7 +20,7 @@ The plan was reviewed against the specification before design work, by hand calc
      - The replica, a common-source stage of gain 10 to 30, inside a separate two-stage loop needs 30 to 180 pF of Miller capacitance, so VG slews for 2 to 12 us on wake-up, or oscillates with a practical 5 pF.
      - high
      - The replica is the OTA's second stage, with a 2 pF Miller capacitor from its drain to VG.
-     - ota bench in the whole chain with VDSENSE at 0.3 V, at the LNA's own level and at VDDA - 0.95 V: worst 52.9 deg at ss_cold with 0.45 um fingers (R27). wake bench from VG = 0 at all three corners.
+     - ota bench in the whole chain at the calibrated code with VDSENSE at 0.45 V, at the LNA's own level and at VDDA - 0.95 V: least 69.5 deg at the CI corners and 61.0 deg at the two limiting crossings (R44). wake bench from VG = 0 at all three corners.
    * - R2
      - The bench LNA fed from VDDA put over 1 mA into active_ua and its leakage into pd_na.
      - high
@@ -182,6 +182,36 @@ The plan was reviewed against the specification before design work, by hand calc
      - low
      - The redundant terms are removed.
      - sar_bench (restart group) and the calibrate_pd bench.
+   * - R40
+     - The Miller capacitor did not set the loop's margin. At a tenth of its area every row passed (54.3 against 52.9 deg at ss_cold), and its comment claimed 60 deg.
+     - medium
+     - The compensation is sized from the loop's poles and zeros (seabias gate-line loop, section 4), and the row ota_unity_gain holds the crossover in the band of 1.5 to 7.5 MHz that the analysis gives. The planted fault ota_miller_tenth draws the capacitor at a tenth of its area.
+     - ota bench. With the fault the crossover reads 8.5 to 10.9 MHz and the margin 25 to 31 deg at the CI corners, and ota_unity_gain fails.
+   * - R42
+     - VDSENSE at 0.30 V put the LNA's finger in triode, and at ss, 1.62 V, 85 C, R low the loop's gain fell to -1 dB with the replica's drain 40 to 160 mV off, while VG reached 1.46 V and the output device left saturation. At the top of VDSENSE the margin was under 55 deg at 19 of 40 crossings.
+     - high
+     - VDSENSE runs from 0.45 V to VDDA - 0.95 V, and the bench LNA's cascode gate is 1.33 V, so its drain sits at 0.47 to 0.65 V. The output device is W/L 60 near weak inversion, and the compensation has a nulling resistor.
+     - ota bench at every crossing (seabias corner crossings) and the row ota_lna_drain.
+   * - R43
+     - At ss, 1.62 V, 85 C the replica needs about 1.39 V of VG, and its mismatch spreads that need by about 40 mV sigma, so a slow replica pushed the output device into triode.
+     - high
+     - XM8 keeps 0.96 of its current at 0.13 V below VDDA. The ota bench reports the least VDDA - VG and the offset over 16 fixed-seed samples at that crossing.
+     - 100 fixed-seed samples at ss, 1.62 V, 85 C, R low (``make loop-samples``): VDDA - VG 0.102 V at least, the replica's drain -1.8 to 7.0 mV off VDSENSE at 0.45 V.
+   * - R44
+     - The first stage's tail copies the untrimmed I_R while I_REP is trimmed, so at the calibrated code the margin at the top of VDSENSE fell to 42.2 deg at ss, 1.98 V, -40 C, R low.
+     - high
+     - A 12 kohm nulling resistor above 1/gm of the replica at every corner, Cc of 3.2 pF, and the loop judged at the calibrated code and, for stability, at midscale.
+     - ota bench at the CI corners and the two limiting crossings (signoff/seabias_loop.toml), rows ota_margin_calibrated and ota_margin_midscale.
+   * - R45
+     - The two crossings that limit the loop were not corners that CI runs.
+     - medium
+     - signoff/seabias_loop.toml runs the ota bench alone at ss, 1.62 V, 85 C and ss, 1.98 V, -40 C, both with R and C low, with the loop's rows.
+     - CI, every landing.
+   * - R46
+     - A loop that has lost its gain crosses earlier and reads more margin (80.8 deg at 19.7 dB of gain).
+     - medium
+     - The replica's drain offset and the loop's DC gain are judged beside the margin at every VDSENSE level. The gain row asks for T of at least 90 times the replica's own gain, which holds the offset within 10 mV for VG up to 0.9 V from the first stage's balance.
+     - rows ota_replica_offset and ota_loop_gain.
 
 2. Open points
 ==============

@@ -67,6 +67,21 @@ Each failure below was met in a simulation of the schematic, or of the extracted
 4.5 Wake-up of 2.07 us at ss_cold on the extracted core
    The DAC units grew to 16 um2 (26 pF on IR) and the mirror units to 146 um2, and the mirror's gate line IT starts from VDDA after power-down, so the DAC alone pulled IT down for 0.4 us after IR was up. ICAL's own 25 kohm and 10 pF then need 1.15 us to reach 1%. A clamp in the mirror (XMK1, XMK2) dumps IT's charge into IR until IT is a threshold above IR, and is open in power-down. The extracted core wakes in 1.72, 1.81 and 1.55 us at tt, ss_cold and ff_hot.
 
+4.6 Phase margin of 42.2 deg at ss, 1.98 V, -40 C, R low, at the calibrated code
+   The first stage's tail copies the untrimmed I_R, 24.4 uA there, so its gm1 and the crossover stayed high while the trim lowered I_REP and the replica's second pole. The 2 pF Miller capacitor's right-half-plane zero took about 12 deg more at the crossover. A 12 kohm res_high_po in series with the capacitor, above 1/gm of the replica at every corner, moves the zero into the left half-plane (47 to 62 deg at the two limiting crossings in the first trial, with the old devices).
+
+4.7 Replica drain 11 to 14 mV off VDSENSE at ss, 1.62 V, 85 C, R low
+   The output device XM8 (W/L 8 at 8 uA) sat 0.23 V below VDDA, where it had left saturation, and the NMOS mirror XM6 saw VG against its diode's VGS. Each cost about 3.5% of the output current, about 6 mV of offset. XM8 is now W/L 60 near weak inversion, and cascodes hold each NMOS mirror at its own diode's VGS. The offset there is 1.6 to 1.8 mV.
+
+4.8 Larger mirror devices for offset cost 5 to 10 deg of margin
+   NMOS loads of 36 um2 and a PMOS mirror of 60 um2 put poles on NB and NC near 45 and 17 MHz, and the margin at ss, 1.98 V, -40 C, R low fell from 62 to 52 deg. A larger input pair (160 um2) with Cc at 3.2 pF lowers the mirrors' share of the offset and keeps the least margin over the crossings near 60 deg.
+
+4.9 100 samples with up to 9.8 mV of offset at ss, 1.62 V, 85 C, R low
+   With an 80 um2 input pair and the PMOS mirror at L = 1 um, the replica's drain sat 2.6 mV off on average with a 2.3 mV sigma. With the 160 um2 pair and the PMOS mirror at 90/1.5 the 100 samples read 1.75 mV on average, 1.72 mV sigma and 7.0 mV at most.
+
+4.10 No unity crossing at midscale with a slow replica
+   At ss, 1.62 V, 85 C, R low one sample of 100 needs more VG than the supply gives at the midscale code (147 uA before the trim), so its loop gain never reaches unity and the margin measure found nothing. The ota bench prints 180 deg at 0 MHz for such a loop, which the unity-gain row fails at the calibrated code.
+
 5. Benches
 ==========
 
@@ -90,6 +105,9 @@ Each failure below was met in a simulation of the schematic, or of the extracted
 
 5.7 Comparator bench at 2 minutes a sample
    With the comparator biased inside the whole chain, each of its 30 mismatch samples simulated the extracted DAC's 3.4 pF of wiring and its 188 dummy fingers for 11.5 us. The bench now biases the comparator from the reference alone, with diodes as the reference's other loads, and a sample takes about 15 s.
+
+5.8 Bench LNA's drain under 0.45 V at ss_cold
+   With its cascode gate at 1.25 V the LNA's drain sat at 0.42 V at ss, 1.62 V, -40 C, where the finger at J_opt is in triode. The cascode gate is 1.33 V, which puts the drain at 0.47 to 0.65 V over the crossings.
 
 6. Logic
 ========

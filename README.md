@@ -27,11 +27,27 @@ The blocks are one SPICE subcircuit each, listed in the table below.
 | reference | ip/seabias_ref.sp | beta multiplier on res_high_po near weak inversion with a CTAT term, I_R = 20 uA at tt, start-up latch, PD header |
 | trim DAC | ip/seabias_dac.sp | I_T = I_R (48 + code + HALF/2) / 80, 193 unit devices of 16 um2 and a half cell |
 | comparator | ip/seabias_cmp.sp | low-Vt PMOS preamplifier, StrongARM latch, set-reset output |
-| gate-line OTA | ip/seabias_ota.sp | PMOS-input first stage, replica of M = 2 unit fingers as second stage, 2 pF Miller capacitor, VG start-up follower |
+| gate-line OTA | ip/seabias_ota.sp | low-Vt PMOS-input symmetric first stage with cascoded NMOS mirrors, replica of M = 2 unit fingers as second stage, 3.2 pF Miller capacitor with a 12 kohm nulling resistor, VG start-up follower |
 | mirror | ip/seabias_mirror.sp | low-voltage PMOS cascode, twelve 20 uA units of two fingers (input, ICAL, six for I_REP, IOUT1 to IOUT4), wake-up clamp of its gate line |
 | SAR logic | rtl/seabias_sar.sv | search, code register, restart flag and strobe, run in ngspice through d_cosim and Verilator |
 | top | ip/seabias.sp | seabias_core (analog blocks) and seabias (core and logic) |
 | layout | layout/seabias_core.py | klayout.db drawing of seabias_ref, seabias_dac and seabias_mirror into build/gds |
+
+The top cell seabias has the pins below.
+
+| Pin | Direction | Function |
+|---|---|---|
+| VDDA, VSSA | supply | 1.62 to 1.98 V, one domain for the analog blocks and the logic |
+| CLK | input | 1 MHz calibration clock, may stop while PD is high |
+| RST_N | input | cold-boot reset, active low and asynchronous; its release starts the search |
+| PD | input | power-down, active high and asynchronous; code kept, comparator gated, VG grounded |
+| ICAL | output | copy of I_T into the off-chip 25 kohm 0.1% resistor, on while PD is low |
+| VREFCAL | input | 0.5 V calibration reference, through 1 kohm |
+| VDSENSE | input | LNA drain through 50 kohm, 0.45 V to VDDA - 0.95 V. Below 0.45 V the unit finger at J_opt is in triode at ss and 85 C, and the top is the input pair's tail headroom |
+| VG | output | gate line, 10 pF to VSSA at the LNA and a 5 kohm choke into the LNA's gate |
+| IOUT1 to IOUT4 | output | 20 uA each, sourced into nfet_01v8 mirror loads |
+| DONE | output | high once the code is latched |
+| SAT | output | high when the final check finds the target outside the DAC's range |
 
 ## 2. Results
 
