@@ -29,7 +29,7 @@ The NMOS cascodes hold each mirror's output at its own diode's VGS (VBN is a dio
 
 V_OS = (VG - VNC) / A1
 
-which appears at the replica's drain. VG - VNC reaches 0.87 V at ss_cold and 0.9 V over the crossings. A 10 mV offset therefore needs A1 = T / A2 of at least 90, and the ota bench prints T against 90 A2 at each level (row ota_loop_gain). A loop that has lost its gain fails that row, though it crosses unity earlier and reads more phase margin.
+which appears at the replica's drain. VG - VNC reaches 0.87 V at ss_cold, and the rows allow for 0.9 V. A 10 mV offset therefore needs A1 = T / A2 of at least 90, and the ota bench prints T against 90 A2 at each level (row ota_loop_gain). A loop that has lost its gain fails that row, though it crosses unity earlier and reads more phase margin.
 
 The table below compares the predicted offset with the one that the bench measures, at the LNA's own VDSENSE.
 
@@ -69,7 +69,7 @@ The table below compares the predicted offset with the one that the bench measur
      - 0.11
      - 0.16
 
-The random offset comes from the input pair (160 um2 each, about 1.0 mV sigma for the pair from the kit's lvt mismatch), the NMOS mirrors (36 um2 each, about 1.0 mV referred to the input) and the PMOS mirror (135 um2 each, about 0.6 mV). The sizes are the largest that keep the margin of section 4 at every crossing.
+The random offset comes from the input pair (160 um2 each, about 1.0 mV sigma for the pair from the kit's lvt mismatch), the NMOS mirrors (36 um2 each, about 1.0 mV referred to the input) and the PMOS mirror (135 um2 each, about 0.6 mV). Larger mirror devices put poles on NB and NC that took the margin under 55 deg at the limiting crossings.
 
 4. Poles, zeros and compensation
 ================================
@@ -130,7 +130,7 @@ at 5.3 to 5.5 MHz, where it cancels most of f_2. The phase at the crossover is t
 
 The estimate of f_u leaves out the LNA's return and the input pair's capacitance, and reads about 20% high. With f_2 and f_z nearly cancelled, the poles above the crossover take about 33 deg at 7.5 MHz, so the margin stays above 55 deg up to that frequency. The linear part of the wake-up budget (1% in 0.55 us, 4.6 time constants) needs f_u of at least 1.3 MHz. The row ota_unity_gain holds f_u between 1.5 and 7.5 MHz. Cc (3.2 pF) was sized from the crossings: the first stage's gm1 follows the untrimmed I_R and the temperature while I_REP is trimmed, so f_u is highest at ss, 1.98 V, -40 C with R and C low, and the margin is least at the top of VDSENSE there and at ss, 1.98 V, 85 C, R low.
 
-A Miller capacitor at a tenth of its area moves f_u to 7.5 to 11.7 MHz at the CI corners and the margin to 31 to 36 deg (planted fault ota_miller_tenth, caught by ota_unity_gain).
+A Miller capacitor at a tenth of its area moves f_u up to 8.5, 9.9 and 10.9 MHz at ss_cold, tt and ff_hot, and the least margin to 25.7 to 31.3 deg (planted fault ota_miller_tenth, caught by ota_unity_gain).
 
 5. Rows
 =======
