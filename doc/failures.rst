@@ -82,6 +82,9 @@ Each failure below was met in a simulation of the schematic, or of the extracted
 4.10 No unity crossing at midscale with a slow replica
    At ss, 1.62 V, 85 C, R low one sample of 100 needs more VG than the supply gives at the midscale code (147 uA before the trim), so its loop gain never reaches unity and the margin measure found nothing. The ota bench prints 180 deg at 0 MHz for such a loop, which the unity-gain row fails at the calibrated code.
 
+4.11 Wake-up of 1.97 us at ss_cold after the loop's redesign
+   The larger Miller capacitor and input pair slowed the slew of VG after power-down, and the LNA current settled in 1.97 us against 2 us. The start-up follower XMSF is 4/0.5 instead of 1/1, so it lifts VG further before the loop takes over, and the wake-up takes 1.93 us. It is off in regulation, since VG stays above the replica's drain.
+
 5. Benches
 ==========
 
@@ -108,6 +111,9 @@ Each failure below was met in a simulation of the schematic, or of the extracted
 
 5.8 Bench LNA's drain under 0.45 V at ss_cold
    With its cascode gate at 1.25 V the LNA's drain sat at 0.42 V at ss, 1.62 V, -40 C, where the finger at J_opt is in triode. The cascode gate is 1.33 V, which puts the drain at 0.47 to 0.65 V over the crossings.
+
+5.9 Loop counters lost between analyses in the ota bench
+   Vectors made with ``let`` belong to the plot of the last analysis, so the level and pass counters and the operating-point figures vanished at the next ``op`` or ``ac`` and the bench stopped. The counters and the stepped cascode gate are ``set`` variables, and each figure is printed from the plot that made it.
 
 6. Logic
 ========
