@@ -36,33 +36,23 @@ CGND vdsense  0       1
 
 * The levels are the LNA's own drain at the bench cascode gate, the bottom of
 * the range (0.45 V) and its top (VDDA - 0.95 V). The cascode gate is stepped
-* three times to reach a level, since the LNA drain follows it almost one for
-* one. At midscale the LNA's own level is the drain found at the calibrated
-* code, reached the same way.
+* twice to reach a level, since the LNA drain follows it almost one for one.
+* A reset before the midscale pass returns the code's sources and the cascode
+* gate to the rig's own values.
 
 .control
 set num_threads=1
 set pass = 0
-set own = 0
 repeat 2
 
   if $pass = 1
-    alter vb0 dc = 0
-    alter vb1 dc = 0
-    alter vb2 dc = 0
-    alter vb3 dc = 0
-    alter vb4 dc = 0
-    alter vb5 dc = $high
-    alter vbh dc = 0
+    reset
   end
 
   set level = 0
   repeat 3
     op
     set target = 0
-    if $pass = 1
-      set target = $own
-    end
     if $level = 1
       set target = 0.45
     end
@@ -87,7 +77,6 @@ repeat 2
     let replica_offset_mv = (v(irep) - v(vdsense)) * 1e3
     if $pass = 0
       if $level = 0
-        set own = "$&vdsense_v"
         let lna_drain_v = vdsense_v
         let lna_drain_margin_v = min(lna_drain_v - 0.45, v(vdda) - 0.95 - lna_drain_v)
         let ir_ua = i(vir) * 1e6

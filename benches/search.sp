@@ -9,7 +9,7 @@
 * first, a high ICAL clears the bit, HALF on at the end.
 
 * The code's sources are altered rather than their parameters, so that no
-* trial reloads the circuit. A later reset returns them to midscale.
+* trial reloads the circuit. A later reset returns them to the rig's code.
 
 .save v(vdda) v(ical) v(vrefcal)
 

@@ -45,10 +45,14 @@ def test_project_configuration_holds_the_missed_row():
 # Row lines
 # ----------------------------------------------------------------------------
 
-def test_met_row():
-    entry = only(judged("met"))
-    assert (entry.row, entry.status, entry.values, entry.unit) == ("reference_loop_margin", "met", [66.0826], "deg")
-    assert entry.limit == "at least 45 deg"
+@pytest.mark.parametrize("case, expected, limit", [
+    ("met", ("reference_loop_margin", "met", [66.0826], "deg"), "at least 45 deg"),
+    ("reported", ("reference_current", "reported", [23.41924], "uA"), "no limit"),
+])
+def test_row_with_one_value(case, expected, limit):
+    entry = only(judged(case))
+    assert (entry.row, entry.status, entry.values, entry.unit) == expected
+    assert entry.limit == limit
 
 
 def test_missed_row_keeps_its_figure():
@@ -57,12 +61,6 @@ def test_missed_row_keeps_its_figure():
     assert (min(entry.values), max(entry.values)) == (43.9, 79.5)
     assert entry.worst == 43.9
     assert entry.margin(entry.worst) == pytest.approx(-1.1)
-
-
-def test_stretch_row_is_reported():
-    entry = only(judged("reported"))
-    assert (entry.row, entry.status, entry.values, entry.unit) == ("reference_current", "reported", [23.41924], "uA")
-    assert entry.limit == "no limit"
 
 
 def test_stretch_row_outside_its_limits_is_reported_not_missed():
@@ -233,11 +231,16 @@ def fake_run(cases):
     return run
 
 
-def test_script_reports_a_missed_row_and_exits_zero(tmp_path, monkeypatch, capsys):
-    monkeypatch.setattr(crossings, "run", fake_run({"ota": "missed", "refloop": "met"}))
+def sweep(tmp_path, monkeypatch, ota_case):
+    """Exit code of the script over the ota and refloop cases at one crossing."""
+    monkeypatch.setattr(crossings, "run", fake_run({"ota": ota_case, "refloop": "met"}))
     monkeypatch.setattr(crossings, "ROOT", CASE)
     monkeypatch.setattr(crossings, "CONFIG", "crossings.toml")
-    code = crossings.main([str(tmp_path), "--benches", "ota,refloop", "--only", "ss_1.98v_-40c_rlow", "--jobs", "1"])
+    return crossings.main([str(tmp_path), "--benches", "ota,refloop", "--only", "ss_1.98v_-40c_rlow", "--jobs", "1"])
+
+
+def test_script_reports_a_missed_row_and_exits_zero(tmp_path, monkeypatch, capsys):
+    code = sweep(tmp_path, monkeypatch, "missed")
     assert code == 0
     assert capsys.readouterr().out.startswith("2 runs, 1 rows met, 1 rows missed, 0 rows reported, 0 runs failed;")
     with (tmp_path / "summary.csv").open() as handle:
@@ -251,10 +254,7 @@ def test_script_reports_a_missed_row_and_exits_zero(tmp_path, monkeypatch, capsy
 
 
 def test_script_exits_non_zero_on_a_failed_run(tmp_path, monkeypatch, capsys):
-    monkeypatch.setattr(crossings, "run", fake_run({"ota": "no_rows", "refloop": "met"}))
-    monkeypatch.setattr(crossings, "ROOT", CASE)
-    monkeypatch.setattr(crossings, "CONFIG", "crossings.toml")
-    code = crossings.main([str(tmp_path), "--benches", "ota,refloop", "--only", "ss_1.98v_-40c_rlow", "--jobs", "1"])
+    code = sweep(tmp_path, monkeypatch, "no_rows")
     assert code == 1
     out = capsys.readouterr().out
     assert "failed: ota at ss_1.98v_-40c_rlow: no row lines, exit 2" in out

@@ -85,6 +85,12 @@ The rows below are the project's own, on the blocks and the margins of the desig
 
 | Characteristic | Limit | Worst | tt | ss_cold | ff_hot | Unit | Source | Status |
 |---|---|---|---|---|---|---|---|---|
+| gate-line loop phase margin at the calibrated code, every VDSENSE level | at least 55 | 69.5 | 72.8 | 76.9 | 69.5 | deg | extracted core, OTA and comparator schematic | met |
+| replica drain against VDSENSE at the calibrated code, every VDSENSE level | -10 to 10 | 2.37 | 0.714 | 2.37 | 0.161 | mV | extracted core, OTA and comparator schematic | met |
+| gate-line loop gain at DC over the 90 times the replica's gain that holds its drain within 10 mV, every VDSENSE level | at least 0 | 10.9 | 15.6 | 10.9 | 17.4 | dB | extracted core, OTA and comparator schematic | met |
+| gate-line loop unity-gain frequency at the calibrated code, inside the band of the loop analysis | 1.5 to 7.5 | 3.01 | 3.20 | 3.01 | 3.49 | MHz | extracted core, OTA and comparator schematic | met |
+| gate-line loop phase margin at the midscale code that the search starts from | at least 45 | 70.5 | 72.8 | 76.0 | 70.5 | deg | extracted core, OTA and comparator schematic | met |
+| bench LNA's own drain inside the VDSENSE range of 0.45 V to VDDA - 0.95 V, least distance to either end | at least 0 | 0.0321 | 0.120 | 0.0321 | 0.205 | V | extracted core, OTA and comparator schematic | met |
 | code after a 0.3 us PD pulse inside the MSB trial against a clean boot | at most 1 | 0 | 0 | – | – | LSB | extracted core, OTA and comparator schematic | met |
 | SAT after a normal calibration | at most 0 | 0 | 0 | 0 | 0 |  | extracted core, OTA and comparator schematic | met |
 | DONE after a calibration with the precision resistor open | at least 1 | 1 | 1 | 1 | 1 |  | extracted core, OTA and comparator schematic | met |
@@ -100,12 +106,6 @@ The rows below are the project's own, on the blocks and the margins of the desig
 | latch clock edges before PD with STROBE pulsing, so that the gating row sees a live strobe | at least 1 | 10 | 10 | 10 | 10 |  | extracted core, OTA and comparator schematic | met |
 | code after 40 us of power-down against the code before it | 0 | 0 | 0 | 0 | 0 | LSB | extracted core, OTA and comparator schematic | met |
 | LNA drain when PD falls, showing that the wake-up starts from a drifted drain | reported | 0.902 to 1.19 | 1.06 | 0.902 | 1.19 | V | extracted core, OTA and comparator schematic | reported |
-| gate-line loop phase margin at the calibrated code, every VDSENSE level | at least 55 | 69.5 | 72.8 | 76.9 | 69.5 | deg | extracted core, OTA and comparator schematic | met |
-| replica drain against VDSENSE at the calibrated code, every VDSENSE level | -10 to 10 | 2.37 | 0.714 | 2.37 | 0.161 | mV | extracted core, OTA and comparator schematic | met |
-| gate-line loop gain at DC over the 90 times the replica's gain that holds its drain within 10 mV, every VDSENSE level | at least 0 | 10.9 | 15.6 | 10.9 | 17.4 | dB | extracted core, OTA and comparator schematic | met |
-| gate-line loop unity-gain frequency at the calibrated code, inside the band of the loop analysis | 1.5 to 7.5 | 3.01 | 3.20 | 3.01 | 3.49 | MHz | extracted core, OTA and comparator schematic | met |
-| gate-line loop phase margin at the midscale code that the search starts from | at least 45 | 70.5 | 72.8 | 76.0 | 70.5 | deg | extracted core, OTA and comparator schematic | met |
-| bench LNA's own drain inside the VDSENSE range of 0.45 V to VDDA - 0.95 V, least distance to either end | at least 0 | 0.0321 | 0.120 | 0.0321 | 0.205 | V | extracted core, OTA and comparator schematic | met |
 | reference CTAT loop, probed between X and MNA's gate, whole chain in place | at least 45 | 64.0 | 65.4 | 68.3 | 64.0 | deg | extracted core, OTA and comparator schematic | met |
 | drain current density of minimum NFmin of the unit finger at 2.4 GHz | reported | 132 | 132 | – | – | uA/um | schematic | reported |
 | NFmin of the unit finger at J_opt, 2.4 GHz | reported | 0.123 | 0.123 | – | – | dB | schematic | reported |
