@@ -162,7 +162,7 @@ Every bench was also run at the crossings of process, supply, temperature and pa
 
 Five planted faults are listed as [[fault]] entries, and each is caught in CI. They are a DAC unit whose drain is left off its bus in the layout (LVS of seabias_dac), the reference's start-up injector removed from schematic and layout (reference_startup), one device of the comparator's input pair at half width (calibration_yield_outputs; in the fault run of the model bench the offset that the model reads is -86 mV at tt, the model's code moves from 32 to 18 with the transistors', and the outputs' yield falls to 0), HALF never set by the logic (logic_bench), and the gate-line OTA's Miller capacitor at a tenth of its area (ota_unity_gain; the loop crosses unity at 8.5 to 10.9 MHz).
 
-The whole CI run (`.ci/run` on a clean clone with an empty HOME, 8 cores, commit 09978a4) took 1244 s and ended SIGNOFF PASS on all five configurations. Of that, the spec check of signoff/seabias.toml took 614 s, its planted faults 293 s, the spec check of signoff/seabias_dac.toml 192 s and that of signoff/seabias_loop.toml 93 s.
+The whole CI run (`.ci/run` on a clean clone with an empty HOME and the shared folder beside it, 8 cores, commit 727d160) took 1355 s and ended SIGNOFF PASS on all five configurations. Of that, the spec check of signoff/seabias.toml took 733 s, its planted faults 295 s, the spec check of signoff/seabias_dac.toml 183 s and that of signoff/seabias_loop.toml 95 s.
 
 ## 3. Unit finger and current density
 
