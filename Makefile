@@ -23,7 +23,8 @@ calibrate: cosim layout
 
 test: pytest signoff
 
-pytest: cosim
+# the arrangement tests read build/gds
+pytest: cosim layout
 	python3 -m pytest -q tests
 
 signoff: cosim layout

@@ -198,7 +198,10 @@ def extract(path):
     if not path.is_file():
         raise ArrangementError(f"{path}: no such layout")
     layout = db.Layout()
-    layout.read(str(path))
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise ArrangementError(f"{path}: cannot read ({error})")
     if len(layout.top_cells()) != 1:
         raise ArrangementError(f"{path}: {len(layout.top_cells())} top cells, not one")
     top = layout.top_cell()
@@ -484,16 +487,12 @@ def judge_dac(fingers, strips, leaves, ground="VSSA"):
     devices = [(f.gate, (f.left, f.right)) for f in fingers]
     named(fingers, ("IR", "IT", ground))
 
-    # units and their sites
     array = island_units([f for f in fingers if f.kind == "nfet_01v8" and math.isclose(f.l, length)])
-    grid = Grid(array, "DAC array")
-    centre = grid.centre
+    if not array:
+        raise ArrangementError(f"layout: no nfet_01v8 of L = {length:g} um")
     active = [u for u in array if u.gate == "IR"]
     dummies = [u for u in array if u.gate != "IR"]
     unit_width = array[0].width
-    report.figures["sites"] = (grid.columns, grid.rows)
-    report.figures["centre um"] = centre
-    report.figures["pitch um"] = grid.pitch
 
     # groups by drain, the half cell by its middle node
     inner = {u.source for u in active if u.source != ground}
@@ -519,6 +518,13 @@ def judge_dac(fingers, strips, leaves, ground="VSSA"):
     same_count(len(upper) + len(lower), expected_units(half_leaves, unit_width, "half cell"), "units of the half cell")
     if upper and code_input(upper[0].drain, devices) != half_input:
         raise ArrangementError(f"the half cell's switch is driven by {code_input(upper[0].drain, devices)}, not {half_input}")
+
+    # sites
+    grid = Grid(array, "DAC array")
+    centre = grid.centre
+    report.figures["sites"] = (grid.columns, grid.rows)
+    report.figures["centre um"] = centre
+    report.figures["pitch um"] = grid.pitch
 
     # one device, one orientation
     shapes = Counter(u.shape for u in array)

@@ -1,8 +1,9 @@
 # ----------------------------------------------------------------------------
-# conftest.py  import path of the bench scripts
+# conftest.py  import path of the bench and layout scripts
 # ----------------------------------------------------------------------------
 
 import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+for folder in ("benches", "layout"):
+    sys.path.insert(0, str(Path(__file__).resolve().parents[1] / folder))
