@@ -569,7 +569,7 @@ def judge_dac(fingers, strips, leaves, ground="VSSA"):
 
 
 def mirror_outputs(leaves, unit_model, gate, cascode_gate):
-    """Output of each unit's drain node through its cascode, and the unit count of each output."""
+    """The schematic's units and cascodes, the units on each drain node, and each node's output."""
     units = [leaf for leaf in leaves if leaf.model == unit_model and leaf.nets[1] == gate]
     cascodes = [leaf for leaf in leaves if leaf.nets[1] == cascode_gate and leaf.nets[0] != cascode_gate]
     drains = defaultdict(list)
@@ -606,6 +606,8 @@ def judge_mirror(fingers, strips, leaves, gate="IT", cascode_gate="IBMIR", suppl
     report.figures["row units"] = len(units)
     report.expect(bool(units) and units[0].dummy and units[-1].dummy, "the unit row has no dummy at each end")
     active = [u for u in units if not u.dummy]
+    if not active:
+        raise ArrangementError(f"layout: no mirror unit has its gate on {gate}")
 
     # cascode row, each pair around its output
     cascode_fingers = [f for f in fingers if f.gate == cascode_gate and math.isclose(f.l, cascode_l)
@@ -634,7 +636,7 @@ def judge_mirror(fingers, strips, leaves, gate="IT", cascode_gate="IBMIR", suppl
         if output.startswith("$"):
             raise ArrangementError(f"layout: a cascode's output {output} carries no label")
     drawn = Counter(outputs[u.drain] for u in active)
-    unit_width = active[0].width if active else 0.0
+    unit_width = active[0].width
     schematic_count = Counter()
     for node, members in drains_sch.items():
         schematic_count[outputs_sch[node]] += expected_units(members, unit_width, f"unit on {node}")
@@ -653,7 +655,7 @@ def judge_mirror(fingers, strips, leaves, gate="IT", cascode_gate="IBMIR", suppl
     # ICAL and IOUT1 to IOUT4 adjacent to the input
     near = [k for k, output in enumerate(order) if output in ("ICAL", "IOUT1", "IOUT2", "IOUT3", "IOUT4", gate)]
     report.figures["input block"] = near
-    report.expect(near == list(range(near[0], near[0] + len(near))) if near else False,
+    report.expect(bool(near) and near == list(range(near[0], near[0] + len(near))),
                   f"ICAL and IOUT1 to IOUT4 are not one block with the input: {order}")
     return report
 
@@ -663,7 +665,7 @@ def judge_mirror(fingers, strips, leaves, gate="IT", cascode_gate="IBMIR", suppl
 
 
 def chains(strips, stops):
-    """Strips joined end to end through nets that only two strip ends share, from the left.
+    """Strips joined end to end through nets that only two strip ends share.
 
     Returns (strip count, set of end nets, list of strip indices) for each
     chain; a net in stops (ports, device terminals) ends a chain.
@@ -770,7 +772,7 @@ def judge_reference(fingers, strips, leaves, ground="VSSA"):
                   "the strip bank has no dummy at each end")
 
     # R1 and R2 as chains, VR named after MN2's source
-    vr = {net for u in mn2_units for net in (u.source,)}
+    vr = {u.source for u in mn2_units}
     names = {vr.pop(): "VR"} if len(vr) == 1 else {}
     stops = {f.left for f in fingers} | {f.right for f in fingers} | {f.gate for f in fingers}
     stops |= {net for s in strips for net in s.ends if not net.startswith("$")}
@@ -810,7 +812,7 @@ def check(gds_folder, ip_folder):
 
 def shown(value):
     if isinstance(value, float):
-        return f"{value:.4f}"
+        return f"{round(value, 4) + 0.0:.4f}"
     if isinstance(value, tuple):
         return "(" + ", ".join(map(shown, value)) + ")"
     return str(value)

@@ -5,5 +5,5 @@
 import sys
 from pathlib import Path
 
-for folder in ("benches", "layout"):
+for folder in ("layout", "benches"):
     sys.path.insert(0, str(Path(__file__).resolve().parents[1] / folder))
