@@ -44,6 +44,30 @@ def read_wrdata(path, names):
     return time, {name: columns[name.lower()] for name in names}
 
 
+def read_point(path, names):
+    """Values of one operating point written by wrdata, a header and exactly one row."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such record")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) != 2:
+        raise MeasureError(f"{path}: expected a header and one row, found {len(lines)} lines")
+    header = [name.lower() for name in lines[0]]
+    if len(lines[1]) != len(header):
+        raise MeasureError(f"{path}: the row does not match the header {header}")
+    try:
+        row = [float(value) for value in lines[1]]
+    except ValueError as error:
+        raise MeasureError(f"{path}: unreadable line ({error})") from None
+    if not all(math.isfinite(value) for value in row):
+        raise MeasureError(f"{path}: the point holds nan or inf")
+    values = dict(zip(header, row))
+    missing = [name for name in names if name.lower() not in values]
+    if missing:
+        raise MeasureError(f"{path}: missing {', '.join(missing)}")
+    return {name: values[name.lower()] for name in names}
+
+
 def deck_params(path, names):
     """Values of the named .param entries of a SPICE file, each given once."""
     path = Path(path)
@@ -128,6 +152,23 @@ def settle_time(time, signal, final, tolerance, start):
     if last == len(moments) - 1:
         return float(moments[-1] - start)
     return float(moments[last + 1] - start)
+
+
+def overshoot_pct(time, signal, final, start):
+    """Largest excursion past the final value after start, in percent of it, 0 if none.
+
+    Past means beyond the final value on the side away from where the signal
+    stood at start, so a current that rises from zero overshoots above it.
+    """
+    if final == 0 or not math.isfinite(final):
+        raise MeasureError("the final value must be finite and not zero")
+    after = time >= start
+    if np.count_nonzero(after) < 2:
+        raise MeasureError(f"the record ends before {start:g} s")
+    values = signal[after]
+    direction = 1.0 if values[0] <= final else -1.0
+    excess = direction * (values - final) / abs(final)
+    return max(0.0, float(np.max(excess)) * 100)
 
 
 def error_pct(value, target):

@@ -9,7 +9,8 @@ from pathlib import Path
 import numpy as np
 
 from measure import (MeasureError, code_of, count_cycles, crossings, deck_params, error_pct, first_crossing,
-                     read_wrdata, settle_time, step_errors_lsb, window_mean, worst_error_pct, worst_signed)
+                     overshoot_pct, read_point, read_wrdata, settle_time, step_errors_lsb, window_mean,
+                     worst_error_pct, worst_signed)
 
 # ----------------------------------------------------------------------------
 # Targets
@@ -135,28 +136,56 @@ def powerdown(folder, vdd):
 
 
 WAKE_TOLERANCE = 0.01
+WAKE_NAMES = ["v(pd)", "v(ical)", "v(vdsense)", *OUTPUTS, "i(viln)"]
+
+
+def wake_signals(record):
+    signals = {"ical": record["v(ical)"] / RCAL_OHM, "ilna": record["i(viln)"]}
+    return signals | {f"iout{index}": record[name] for index, name in enumerate(OUTPUTS, 1)}
+
+
+def wake_figures(time, signals, settled, wake_up):
+    """Settle time and largest overshoot of every output, then the worst of each."""
+    times = {name: settle_time(time, signals[name], settled[name], WAKE_TOLERANCE, wake_up) for name in signals}
+    overshoots = {name: overshoot_pct(time, signals[name], settled[name], wake_up) for name in signals}
+    slowest = max(times, key=times.get)
+    outputs = [name for name in times if name.startswith("iout")]
+    show("settle_us", times[slowest] * 1e6)
+    show("settle_iout_us", max(times[name] for name in outputs) * 1e6)
+    show("overshoot_pct", max(overshoots.values()))
+    show("overshoot_iout_pct", max(overshoots[name] for name in outputs))
+    for name in signals:
+        show(f"settle_{name}_us", times[name] * 1e6)
+    for name in signals:
+        show(f"overshoot_{name}_pct", overshoots[name])
+    print(f"slowest output: {slowest}")
 
 
 def wake(folder, vdd):
-    names = ["v(pd)", "v(ical)", "v(vdsense)", *OUTPUTS, "i(viln)", *BITS]
-    time, record = read_wrdata(folder / "wake.txt", names)
+    """Wake-up from the operating point with PD high, against the settled point at the same code."""
+    time, record = read_wrdata(folder / "wake.txt", WAKE_NAMES)
+    point = read_point(folder / "wake_settled.txt", ["v(ical)", *OUTPUTS, "i(viln)"])
+    if record["v(pd)"][0] < vdd / 2:
+        raise MeasureError("the transient does not start with PD high")
+    wake_up = first_crossing(time, record["v(pd)"], vdd / 2, rising=False)
+    settled = wake_signals(point)
+    wake_figures(time, wake_signals(record), settled, wake_up)
+
+
+def wake_short(folder, vdd):
+    """Wake-up after 40 us of power-down, against the outputs before it."""
+    time, record = read_wrdata(folder / "wake_short.txt", [*WAKE_NAMES, *BITS])
     sleep = first_crossing(time, record["v(pd)"], vdd / 2)
     wake_up = first_crossing(time, record["v(pd)"], vdd / 2, rising=False, after=sleep)
-    signals = {"ical": record["v(ical)"] / RCAL_OHM, "ilna": record["i(viln)"]}
-    signals |= {f"iout{index}": record[name] for index, name in enumerate(OUTPUTS, 1)}
+    signals = wake_signals(record)
     # The settled values end 100 ns before PD rises, clear of its edge.
     settled = {name: window_mean(time, signal, sleep - 0.1e-6 - SETTLED_SPAN, sleep - 0.1e-6) for name, signal in signals.items()}
-    times = {name: settle_time(time, signals[name], settled[name], WAKE_TOLERANCE, wake_up) for name in signals}
-    slowest = max(times, key=times.get)
-    show("settle_us", times[slowest] * 1e6)
-    for name, moment in times.items():
-        show(f"settle_{name}_us", moment * 1e6)
+    wake_figures(time, signals, settled, wake_up)
     before, after = code_at(time, record, sleep - 1e-6, vdd), code_at(time, record, time[-1], vdd)
     show("code_before", before)
     show("code_after", after)
     show("code_change", after - before)
     show("lna_drain_pd_v", float(record["v(vdsense)"][time.searchsorted(wake_up) - 1]))
-    print(f"slowest output: {slowest}")
 
 
 CODES = 64
@@ -176,7 +205,8 @@ def dac(folder, vdd):
     show("it_code63_ua", levels[-1])
 
 
-BENCHES = {"calibrate": calibrate, "dac": dac, "powerdown": powerdown, "mirror": mirror, "supply": supply, "wake": wake}
+BENCHES = {"calibrate": calibrate, "dac": dac, "powerdown": powerdown, "mirror": mirror, "supply": supply, "wake": wake,
+           "wake_short": wake_short}
 
 
 def main(argv):

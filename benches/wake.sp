@@ -1,24 +1,42 @@
-wake-up from power-down with the retained code
+wake-up from the sleep state at the calibrated code
 * ----------------------------------------------------------------------------
-* wake.sp  calibration, 40 us of power-down, then wake-up
+* wake.sp  wake-up from the operating point with PD high
 * ----------------------------------------------------------------------------
 
-.include top_rig.sp
+.include core_rig.sp
 
-* The gate line is grounded and the LNA's drain drifts up through its
-* cascode while PD is high, so the wake-up starts from the worst state.
-.param pdstart=38u pdwidth=40u pdon=1
+VSTR strobe 0 0
 
-.save v(pd) v(ical) v(vdsense) i(vio1) i(vio2) i(vio3) i(vio4) i(viln)
-+ v(xdut.b0) v(xdut.b1) v(xdut.b2) v(xdut.b3) v(xdut.b4) v(xdut.b5)
-.tran 5n 84u
+* In a sleep of milliseconds the floating rails and gate lines discharge by
+* leakage, so the transient starts from the operating point with PD high.
+* The DC value keeps PD low for the search and the settled point.
+.param wake_at=0.2u
+VPD vpd 0 dc 0 pwl(0 {vdd} {wake_at} {vdd} {wake_at + 5n} 0)
+RPD vpd pd 1k
+
+* code found by the calibration at this corner
+.include search.sp
+
+.save v(pd) v(ical) v(vdsense) v(vg) i(vio1) i(vio2) i(vio3) i(vio4) i(viln)
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-run
-wrdata wake.txt v(pd) v(ical) v(vdsense) i(vio1) i(vio2) i(vio3) i(vio4) i(viln) v(xdut.b0) v(xdut.b1) v(xdut.b2) v(xdut.b3) v(xdut.b4) v(xdut.b5)
+
+* settled outputs at the found code, HALF on
+op
+let settled_ical = v(ical)
+let settled_io1  = i(vio1)
+let settled_io2  = i(vio2)
+let settled_io3  = i(vio3)
+let settled_io4  = i(vio4)
+let settled_iln  = i(viln)
+print settled_ical settled_io1 settled_io2 settled_io3 settled_io4 settled_iln
+wrdata wake_settled.txt v(ical) i(vio1) i(vio2) i(vio3) i(vio4) i(viln)
+
+tran 2n 4.2u
+wrdata wake.txt v(pd) v(ical) v(vdsense) v(vg) i(vio1) i(vio2) i(vio3) i(vio4) i(viln)
 .endc
 
 .end

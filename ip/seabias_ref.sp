@@ -7,6 +7,8 @@
 * resistance. The PMOS are low-Vt, since a standard pfet_01v8 diode over the
 * NMOS diode does not fit in 1.62 V at ss_cold. Their sources hang on VDDI,
 * which a standard-Vt header opens in power-down to keep their leakage out.
+* Each PMOS unit is two fingers of 5 by 2 um. The sum line VS carries twelve
+* units on 5 uA, and longer fingers made it the slowest node of a wake-up.
 
 .subckt seabias_ref VDDA VSSA PD IR IBOTA IBCMP IBMIR X XG
 
@@ -24,9 +26,9 @@ XHDR VDDI PD VDDA VDDA sky130_fd_pr__pfet_01v8 w=10 l=1 mult=4 m=4 ad=2.9 as=2.9
 * PTAT core, K = 8
 * ----------------------------------------------------------------------------
 
-XMP1  VN VP VDDI VDDA sky130_fd_pr__pfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58        $ long for output resistance
-XMP2  VP VP VDDI VDDA sky130_fd_pr__pfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMN1  VN VN VSSA VSSA sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58             $ W/L 10, near weak inversion at 5 uA
+XMP1  VN VP VDDI VDDA sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58        $ matches the sum mirror
+XMP2  VP VP VDDI VDDA sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMN1  VN VN VSSA VSSA sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58             $ W/L 10, near weak inversion at 2 uA
 XMN2C VP Y  C2   VSSA sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58             $ holds VDS(MN2) off VDDA
 XMN2  C2 VN VR   VSSA sky130_fd_pr__nfet_01v8 w=20 l=2 mult=8 m=8 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ K = 8, n VT ln 8 across R1
 
@@ -44,7 +46,7 @@ XR1_8  R1_7   VSSA   VSSA sky130_fd_pr__res_high_po w=0.69 l=8.65
 * CTAT term, VGS(MNA) across R2
 * ----------------------------------------------------------------------------
 
-XMP3 Y  VP VDDI VDDA sky130_fd_pr__pfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMP3 Y  VP VDDI VDDA sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMNA Y  XG VSSA VSSA sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58              $ VGS sets the CTAT current
 XMNB VS Y  X    VSSA sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58              $ closes the loop, passes VGS/R2 to the sum
 XCY  VSSA Y VSSA VSSA sky130_fd_pr__nfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58            $ 0.2 pF, dominant pole of the CTAT loop
@@ -98,12 +100,12 @@ XR2_41 R2_40  VSSA   VSSA sky130_fd_pr__res_high_po w=0.69 l=8.65
 
 XMN4C VS Y  C4   VSSA sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58             $ holds VDS(MN4) off VDDA
 XMN4  C4 VN VSSA VSSA sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58             $ PTAT copy into the sum
-XMPS  VS VS VDDI VDDA sky130_fd_pr__pfet_01v8_lvt w=20 l=4 mult=2 m=2 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ sum diode, I_R / 2
+XMPS  VS VS VDDI VDDA sky130_fd_pr__pfet_01v8_lvt w=10 l=2 mult=2 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ sum diode, I_R / 4
 
-XMPIR IR    VS  VDDI VDDA sky130_fd_pr__pfet_01v8_lvt w=20 l=4 mult=8 m=8 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ 20 uA into the DAC
-XMP5  VND   VS  VDDI VDDA sky130_fd_pr__pfet_01v8_lvt w=20 l=4 mult=2 m=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMPIR IR    VS  VDDI VDDA sky130_fd_pr__pfet_01v8_lvt w=10 l=2 mult=8 m=8 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ 20 uA into the DAC
+XMP5  VND   VS  VDDI VDDA sky130_fd_pr__pfet_01v8_lvt w=10 l=2 mult=2 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMND  VND   VND VSSA VSSA sky130_fd_pr__nfet_01v8 w=10 l=4 mult=2 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58       $ sink gate line
-XMO1  IBOTA VND VSSA VSSA sky130_fd_pr__nfet_01v8 w=10 l=4 mult=2 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58       $ I_R / 2 each
+XMO1  IBOTA VND VSSA VSSA sky130_fd_pr__nfet_01v8 w=10 l=4 mult=2 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58       $ I_R / 4 each
 XMO2  IBCMP VND VSSA VSSA sky130_fd_pr__nfet_01v8 w=10 l=4 mult=2 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMO3  IBMIR VND VSSA VSSA sky130_fd_pr__nfet_01v8 w=10 l=4 mult=2 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
@@ -117,7 +119,7 @@ XMO3  IBMIR VND VSSA VSSA sky130_fd_pr__nfet_01v8 w=10 l=4 mult=2 m=2 ad=2.9 as=
 * VDDA ramps, and PD rearms the latch for the next wake-up.
 XMSPU ST H  VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42          $ weak pull-up
 XMSN  ST VN VSSA VSSA sky130_fd_pr__nfet_01v8 w=20 l=2 mult=2 m=2 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ twice MN1, disarms surely
-XMPH  H  VP VDDI VDDA sky130_fd_pr__pfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMPH  H  VP VDDI VDDA sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMNH  H  ST VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42           $ weak pull-down
 XMSI  VP ST J    VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42           $ start-up injector
 XMSE  J  PDB VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -128,12 +130,13 @@ XCH   VSSA H  VSSA VSSA sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58
 * Power-down
 * ----------------------------------------------------------------------------
 
-* The PMOS gates go to the cut rail VDDI, not to VDDA, since a diode pulled
-* to VDDA conducts backwards into VDDI.
-XPD1 VP  PD VDDI VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* The PMOS gates are grounded, so every wake-up starts with the core and the
+* sum mirror on, whatever charge the floating VDDI kept through the sleep. A
+* diode pulled to VDDA would conduct backwards into VDDI instead.
+XPD1 VP  PD VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XPD2 VN  PD VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XPD3 Y   PD VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XPD4 VS  PD VDDI VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XPD4 VS  PD VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XPD5 VND PD VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XPD6 H   PD VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 

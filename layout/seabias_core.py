@@ -503,7 +503,7 @@ REF_R2_STRIPS    = 41
 
 # start-up and power-down switches: name, l, w, stripes, gate
 REF_SWITCHES = [
-    ("pd_rail",  1, 0.42, ["VP", "VDDI", "VS"], "PD"),
+    ("pd_rail",  1, 0.42, ["VP", "VSSA", "VS"], "PD"),
     ("pd_core",  1, 0.42, ["VN", "VSSA", "Y"],  "PD"),
     ("pd_sink",  1, 0.42, ["VND", "VSSA", "H"], "PD"),
     ("enable",   1, 0.42, ["J", "VSSA"],        "PDB"),
@@ -515,6 +515,11 @@ REF_SWITCHES = [
 REF_CHANNEL = ["VR", "C2", "VN", "C4", "Y", "X", "VS", "VND", "H", "ST", "VP", "VDDI", "PD", "PDB"]
 
 REF_WIDTH  = 151.0
+REF_PMOS_W = 5.0      # finger of the PMOS mirror row
+REF_PMOS_L = 2.0
+REF_PMOS_X = 34.0     # left end of the row, its drain trunks clear of the others
+REF_IR_PORT_X = 104.0
+REF_TAP_RIGHT = 148.4  # the mirror's n-tap runs on to the island's VDDA trunk
 REF_HEIGHT = 59.5
 
 
@@ -657,7 +662,7 @@ def draw_seabias_ref(cell):
 
     # switch and island trunks, each up to the channel
     wiring.trunk("VP",   110.0, switch["pd_rail"].buses["VP"])
-    wiring.trunk("VDDI", 110.9, switch["pd_rail"].buses["VDDI"], header.buses["VDDI"])
+    wiring.trunk("VDDI", 110.9, header.buses["VDDI"])
     wiring.trunk("VS",   111.8, switch["pd_rail"].buses["VS"])
     wiring.trunk("PD",   113.9, switch["pd_rail"].gate_buses["PD"], header.gate_buses["PD"])
     wiring.trunk("VN",   115.2, switch["pd_core"].buses["VN"])
@@ -677,7 +682,7 @@ def draw_seabias_ref(cell):
     # PMOS mirror row, heads down to the channel, n-tap over it
     # ------------------------------------------------------------------------
 
-    mirror_x = (REF_WIDTH - (len(REF_MIRROR) * 2 + 2) * 4.29 - 0.29) / 2
+    mirror_x = REF_PMOS_X
     mirror_y = 46.5
     stripes, gates = ["VDDI", "VDDI"], ["VDDI"]
     for drain, gate in REF_MIRROR:
@@ -685,11 +690,12 @@ def draw_seabias_ref(cell):
         gates += [gate, gate]
     stripes.append("VDDI")
     gates.append("VDDI")
-    mirror = placed(cell, "pfet_01v8_lvt", 10, 4, stripes, gates, x=mirror_x, y=mirror_y, heads="bottom")
+    mirror = placed(cell, "pfet_01v8_lvt", REF_PMOS_W, REF_PMOS_L, stripes, gates, x=mirror_x, y=mirror_y,
+                    heads="bottom")
     mirror_right = mirror.diffusion.right
 
-    ntap_y = mirror_y + 10.5
-    tap_strip(cell, "n", mirror_x, ntap_y, mirror_right, ntap_y + TAP_WIDTH)
+    ntap_y = mirror_y + REF_PMOS_W + 0.5
+    tap_strip(cell, "n", mirror_x, ntap_y, REF_TAP_RIGHT, ntap_y + TAP_WIDTH)
 
     def drain_x(unit):
         return mirror.stripes[2 + 2 * unit]
@@ -701,8 +707,8 @@ def draw_seabias_ref(cell):
     wiring.trunk("VP",  drain_x(8), mirror.buses["VP"], mirror.gate_buses["VP"])
     wiring.trunk("H",   drain_x(9), mirror.buses["H"])
 
-    rect(cell, "nwell", mirror_x - 1.0, mirror_y - 1.0, mirror_right + 1.0, ntap_y + 1.0)
-    wiring.trunk("VDDI", 5.0, mirror.buses["VDDI"], mirror.gate_buses["VDDI"])
+    rect(cell, "nwell", mirror_x - 1.0, mirror_y - 1.0, REF_TAP_RIGHT + 1.0, ntap_y + 1.0)
+    wiring.trunk("VDDI", mirror.stripes[0], mirror.buses["VDDI"], mirror.gate_buses["VDDI"])
 
     # the island's n-tap joins the mirror's on metal, not through the substrate
     island_tap = db.DBox(147.8, island_y + 0.05, 148.2, island_y + 0.36)
@@ -717,7 +723,7 @@ def draw_seabias_ref(cell):
     bus_port(cell, "X", tracks["X"], 108.5)
     bus_port(cell, "PD", tracks["PD"], 108.5)
     pads = [("X", 108.5, tracks["X"]), ("PD", 108.5, tracks["PD"])]
-    for name, x, bus in (("IR", 135.0, mirror.buses["IR"]),
+    for name, x, bus in (("IR", REF_IR_PORT_X, mirror.buses["IR"]),
                          ("IBOTA", 45.0, sinks.buses["IBOTA"]),
                          ("IBCMP", 50.0, sinks.buses["IBCMP"]),
                          ("IBMIR", 55.0, sinks.buses["IBMIR"]),

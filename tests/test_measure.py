@@ -196,3 +196,57 @@ def test_deck_params_garbled(tmp_path, text):
 def test_deck_params_missing_file(tmp_path):
     with pytest.raises(MeasureError):
         measure.deck_params(tmp_path / "absent.sp", ["wf"])
+
+
+# ----------------------------------------------------------------------------
+# Operating points and overshoot
+# ----------------------------------------------------------------------------
+
+def test_point_is_read_by_name(tmp_path):
+    path = tmp_path / "point.txt"
+    path.write_text(" v(a)  v(a)  i(v1)\n 1.0  1.0  -2.5e-3\n")
+    assert measure.read_point(path, ["i(v1)", "v(a)"]) == {"i(v1)": -2.5e-3, "v(a)": 1.0}
+
+
+@pytest.mark.parametrize("text", ["", "v(a) i(v1)\n", "v(a) i(v1)\n1 2\n3 4\n", "v(a) i(v1)\n1 x\n",
+                                  "v(a) i(v1)\n1\n", "v(a) i(v1)\n1 nan\n"])
+def test_garbled_point_fails(tmp_path, text):
+    path = tmp_path / "point.txt"
+    path.write_text(text)
+    with pytest.raises(measure.MeasureError):
+        measure.read_point(path, ["v(a)", "i(v1)"])
+
+
+def test_point_missing_name_or_file_fails(tmp_path):
+    path = tmp_path / "point.txt"
+    path.write_text("v(a) i(v1)\n1 2\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_point(path, ["v(b)"])
+    with pytest.raises(measure.MeasureError):
+        measure.read_point(tmp_path / "none.txt", ["v(a)"])
+
+
+def test_overshoot_of_a_rising_current():
+    time = np.linspace(0, 2e-6, 2001)
+    signal = np.where(time < 0.5e-6, 0.0, 2.0 * (1 + 0.25 * np.exp(-((time - 1e-6) / 0.1e-6) ** 2)))
+    assert measure.overshoot_pct(time, signal, 2.0, 0.4e-6) == pytest.approx(25.0, rel=1e-3)
+
+
+def test_overshoot_of_a_falling_signal_is_below_its_final():
+    time = np.linspace(0, 2e-6, 2001)
+    signal = np.where(time < 1e-6, 3.0, 0.9)
+    assert measure.overshoot_pct(time, signal, 1.0, 0.0) == pytest.approx(10.0, rel=1e-6)
+    assert measure.overshoot_pct(time, 2 - signal, 1.0, 0.0) == pytest.approx(10.0, rel=1e-6)
+
+
+def test_no_overshoot_reads_zero():
+    time = np.linspace(0, 2e-6, 2001)
+    assert measure.overshoot_pct(time, 1 - np.exp(-time / 1e-7), 1.0, 0.0) == 0.0
+
+
+def test_overshoot_needs_a_final_and_a_record():
+    time = np.linspace(0, 1e-6, 11)
+    with pytest.raises(measure.MeasureError):
+        measure.overshoot_pct(time, time, 0.0, 0.0)
+    with pytest.raises(measure.MeasureError):
+        measure.overshoot_pct(time, time, 1.0, 2e-6)

@@ -156,30 +156,101 @@ def wake_record(tau=200e-9, lna_final=1.0, slow="i(viln)"):
 
 
 @pytest.mark.parametrize("slow", ["i(viln)", "i(vio3)"])
-def test_wake_settling_of_the_slowest_output(tmp_path, capsys, slow):
-    write(tmp_path / "wake.txt", *wake_record(slow=slow))
-    post.wake(tmp_path, VDD)
+def test_wake_short_settling_of_the_slowest_output(tmp_path, capsys, slow):
+    write(tmp_path / "wake_short.txt", *wake_record(slow=slow))
+    post.wake_short(tmp_path, VDD)
     found = figures(capsys)
     assert found["settle_us"] == pytest.approx(0.2 * math.log(100), abs=0.01)
     assert found["code_before"] == 21
     assert found["code_after"] == 21
 
 
-def test_wake_to_a_wrong_level_never_settles(tmp_path, capsys):
-    write(tmp_path / "wake.txt", *wake_record(lna_final=0.95))
-    post.wake(tmp_path, VDD)
+def test_wake_short_to_a_wrong_level_never_settles(tmp_path, capsys):
+    write(tmp_path / "wake_short.txt", *wake_record(lna_final=0.95))
+    post.wake_short(tmp_path, VDD)
     assert figures(capsys)["settle_us"] > 5.0
 
 
 @pytest.mark.parametrize("after, change", [(22, 1), (20, -1)])
-def test_wake_code_change_sign(tmp_path, capsys, after, change):
+def test_wake_short_code_change_sign(tmp_path, capsys, after, change):
     time, columns = wake_record()
     late = bits(after, len(time))
     for name in late:
         columns[name] = np.where(time > 60e-6, late[name], columns[name])
-    write(tmp_path / "wake.txt", time, columns)
-    post.wake(tmp_path, VDD)
+    write(tmp_path / "wake_short.txt", time, columns)
+    post.wake_short(tmp_path, VDD)
     assert figures(capsys)["code_change"] == change
+
+
+SLEEP_FINALS = {"v(ical)": 0.5, **{name: 20e-6 for name in post.OUTPUTS}, "i(viln)": 1.9e-3}
+
+
+def sleep_record(slow="v(ical)", tau=300e-9, ring=None):
+    """PD high from the start, falling at 0.2 us; ring gives one output a damped overshoot."""
+    time = np.arange(0, 4.2e-6, 2e-9)
+    since = np.clip(time - 0.2e-6, 0, None)
+    columns = {"v(pd)": np.where(time < 0.2e-6, VDD, 0.0), "v(vdsense)": np.full(len(time), 0.6)}
+    for name, final in SLEEP_FINALS.items():
+        shape = 1 - np.exp(-since / (tau if name == slow else 20e-9))
+        if name == ring:
+            shape = 1 - np.exp(-since / 100e-9) * np.cos(2 * np.pi * since / 400e-9)
+        columns[name] = final * shape
+    return time, columns
+
+
+def write_settled(path, finals=SLEEP_FINALS):
+    names = list(finals)
+    header = " ".join(["v(ical)", *names])
+    row = " ".join(f"{finals[name]:.8e}" for name in ["v(ical)", *names])
+    path.write_text(f"{header}\n{row}\n")
+
+
+@pytest.mark.parametrize("slow", ["v(ical)", "i(vio2)"])
+def test_wake_from_sleep_settling(tmp_path, capsys, slow):
+    write(tmp_path / "wake.txt", *sleep_record(slow=slow))
+    write_settled(tmp_path / "wake_settled.txt")
+    post.wake(tmp_path, VDD)
+    found = figures(capsys)
+    assert found["settle_us"] == pytest.approx(0.3 * math.log(100), abs=0.01)
+    expected_iout = 0.3 * math.log(100) if slow == "i(vio2)" else 0.02 * math.log(100)
+    assert found["settle_iout_us"] == pytest.approx(expected_iout, abs=0.01)
+    assert found["overshoot_pct"] == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("ring", ["i(vio4)", "i(viln)"])
+def test_wake_from_sleep_overshoot(tmp_path, capsys, ring):
+    write(tmp_path / "wake.txt", *sleep_record(ring=ring))
+    write_settled(tmp_path / "wake_settled.txt")
+    post.wake(tmp_path, VDD)
+    found = figures(capsys)
+    # first peak of 1 - exp(-t / tau) cos(w t), where tan(w t) = -1 / (w tau), w tau = pi / 2
+    phase = math.pi - math.atan(2 / math.pi)
+    peak = 100 * math.exp(-phase / (math.pi / 2)) * math.cos(math.atan(2 / math.pi))
+    assert found["overshoot_pct"] == pytest.approx(peak, rel=0.01)
+    name = "iout4" if ring == "i(vio4)" else "ilna"
+    assert found[f"overshoot_{name}_pct"] == pytest.approx(peak, rel=0.01)
+
+
+def test_wake_from_sleep_needs_its_settled_point(tmp_path):
+    write(tmp_path / "wake.txt", *sleep_record())
+    with pytest.raises(MeasureError):
+        post.wake(tmp_path, VDD)
+
+
+def test_wake_from_sleep_must_start_asleep(tmp_path):
+    time, columns = sleep_record()
+    columns["v(pd)"] = np.zeros(len(time))
+    write(tmp_path / "wake.txt", time, columns)
+    write_settled(tmp_path / "wake_settled.txt")
+    with pytest.raises(MeasureError):
+        post.wake(tmp_path, VDD)
+
+
+def test_wake_from_sleep_to_a_wrong_level_never_settles(tmp_path, capsys):
+    write(tmp_path / "wake.txt", *sleep_record())
+    write_settled(tmp_path / "wake_settled.txt", {**SLEEP_FINALS, "i(viln)": 1.9e-3 * 1.05})
+    post.wake(tmp_path, VDD)
+    assert figures(capsys)["settle_us"] > 3.9
 
 
 # ----------------------------------------------------------------------------
