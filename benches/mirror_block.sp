@@ -33,14 +33,13 @@ XL3 l3 0 bench_load
 XL4 l4 0 bench_load
 
 .save i(vio1) i(vio2) i(vio3) i(vio4) v(ical)
-.tran 10n 4u
 
+* settled outputs from the operating point, printed as post.py reads them
 .control
 set num_threads=1
-set wr_singlescale
-set wr_vecnames
-run
-wrdata mirror.txt i(vio1) i(vio2) i(vio3) i(vio4) v(ical)
+set numdgt=12
+op
+print i(vio1) i(vio2) i(vio3) i(vio4) v(ical) > mirror.txt
 .endc
 
 .end

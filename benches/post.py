@@ -87,11 +87,37 @@ def calibrate(folder, vdd):
     print(f"worst bias output: {name}")
 
 
+def read_point(path, names):
+    """Values of an operating point, printed by ngspice as "name = value" lines."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such record")
+    found = {}
+    for line in path.read_text().splitlines():
+        if not line.strip():
+            continue
+        name, equals, value = line.partition(" = ")
+        if not equals:
+            raise MeasureError(f"{path}: unreadable line {line!r}")
+        name = name.strip().lower()
+        if name in found:
+            raise MeasureError(f"{path}: {name} is given twice")
+        try:
+            found[name] = float(value)
+        except ValueError:
+            raise MeasureError(f"{path}: {name} = {value.strip()} is no number") from None
+        if not np.isfinite(found[name]):
+            raise MeasureError(f"{path}: {name} is {value.strip()}")
+    missing = [name for name in names if name.lower() not in found]
+    if missing:
+        raise MeasureError(f"{path}: missing {', '.join(missing)}")
+    return {name: found[name.lower()] for name in names}
+
+
 def mirror(folder, vdd):
-    time, record = read_wrdata(folder / "mirror.txt", [*OUTPUTS, "v(ical)"])
-    start, stop = time[-1] - 1e-6, time[-1]
-    outputs = [window_mean(time, record[name], start, stop) for name in OUTPUTS]
-    ical = window_mean(time, record["v(ical)"], start, stop) / RCAL_OHM
+    record = read_point(folder / "mirror.txt", [*OUTPUTS, "v(ical)"])
+    outputs = [record[name] for name in OUTPUTS]
+    ical = record["v(ical)"] / RCAL_OHM
     first, last = outputs[0], outputs[-1]
     show("delta_pct", 200.0 * (first - last) / (first + last))
     show("ical_delta_pct", error_pct(ical, sum(outputs) / len(outputs)))

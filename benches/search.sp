@@ -10,13 +10,14 @@
 
 * The code's sources are altered rather than their parameters, so that no
 * trial reloads the circuit. A later reset returns them to the rig's code.
+* The high level is read from VDDA's own value, which needs no operating
+* point of its own.
 
 .save v(vdda) v(ical) v(vrefcal)
 
 .control
 set num_threads=1
-op
-let high = v(vdda)
+let high = @vdda[dc]
 set high = "$&high"
 alter vb5 dc = 0
 set code = 0

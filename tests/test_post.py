@@ -36,24 +36,62 @@ def bits(code, length):
 # Mirror and supply
 # ----------------------------------------------------------------------------
 
+def write_point(path, values):
+    path.write_text("".join(f"{name} = {value:.12e}\n" for name, value in values.items()))
+
+
+def mirror_point(first=20e-6, last=20e-6, ical=0.5):
+    values = {name: 20e-6 for name in post.OUTPUTS}
+    values["i(vio1)"], values["i(vio4)"], values["v(ical)"] = first, last, ical
+    return values
+
+
 @pytest.mark.parametrize("first, last, delta", [(20.2e-6, 19.8e-6, 2.0), (19.8e-6, 20.2e-6, -2.0)])
 def test_mirror_delta(tmp_path, capsys, first, last, delta):
-    time = np.linspace(0, 6e-6, 601)
-    outputs = {name: np.full_like(time, 20e-6) for name in post.OUTPUTS}
-    outputs["i(vio1)"] = np.full_like(time, first)
-    outputs["i(vio4)"] = np.full_like(time, last)
-    write(tmp_path / "mirror.txt", time, {**outputs, "v(ical)": np.full_like(time, 0.5)})
+    write_point(tmp_path / "mirror.txt", mirror_point(first, last))
     post.mirror(tmp_path, VDD)
     assert figures(capsys)["delta_pct"] == pytest.approx(delta)
 
 
 @pytest.mark.parametrize("ical, delta", [(0.505, 1.0), (0.495, -1.0)])
 def test_mirror_ical_against_outputs(tmp_path, capsys, ical, delta):
-    time = np.linspace(0, 6e-6, 601)
-    outputs = {name: np.full_like(time, 20e-6) for name in post.OUTPUTS}
-    write(tmp_path / "mirror.txt", time, {**outputs, "v(ical)": np.full_like(time, ical)})
+    write_point(tmp_path / "mirror.txt", mirror_point(ical=ical))
     post.mirror(tmp_path, VDD)
-    assert figures(capsys)["ical_delta_pct"] == pytest.approx(delta)
+    found = figures(capsys)
+    assert found["ical_delta_pct"] == pytest.approx(delta)
+    assert found["ical_ua"] == pytest.approx(ical / 25e3 * 1e6)
+
+
+def test_mirror_reads_ngspice_print(tmp_path, capsys):
+    (tmp_path / "mirror.txt").write_text(
+        "i(vio1) = 2.006254013625e-05\n"
+        "i(vio2) = 2.006254013640e-05\n"
+        "i(vio3) = 2.006254013631e-05\n"
+        "i(vio4) = 2.016254013627e-05\n"
+        "v(ical) = 5.017027091401e-01\n")
+    post.mirror(tmp_path, VDD)
+    found = figures(capsys)
+    assert found["iout4_ua"] == pytest.approx(20.1625, rel=1e-5)
+    assert found["delta_pct"] == pytest.approx(200 * -0.1 / (20.06254 + 20.16254), rel=1e-4)
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "i(vio1) = 2e-05\ni(vio2) = 2e-05\ni(vio3) = 2e-05\nv(ical) = 0.5\n",
+    "i(vio1) = 2e-05\ni(vio2) = 2e-05\ni(vio3) = 2e-05\ni(vio4) = nan\nv(ical) = 0.5\n",
+    "i(vio1) = 2e-05\ni(vio2) = 2e-05\ni(vio3) = 2e-05\ni(vio4) = 2e-05\nv(ical) = 0.5 V\n",
+    "i(vio1) = 2e-05\ni(vio1) = 3e-05\ni(vio2) = 2e-05\ni(vio3) = 2e-05\ni(vio4) = 2e-05\nv(ical) = 0.5\n",
+    "Error: no such vector i(vio4)\n",
+])
+def test_mirror_refuses_a_garbled_record(tmp_path, text):
+    (tmp_path / "mirror.txt").write_text(text)
+    with pytest.raises(MeasureError):
+        post.mirror(tmp_path, VDD)
+
+
+def test_mirror_needs_its_record(tmp_path):
+    with pytest.raises(MeasureError):
+        post.mirror(tmp_path, VDD)
 
 
 def test_dac_step_and_window(tmp_path, capsys):
