@@ -88,7 +88,7 @@ def calibrate(folder, vdd):
     print(f"worst bias output: {name}")
 
 
-def read_point(path, names):
+def read_printed(path, names):
     """Values of an operating point, printed by ngspice as "name = value" lines."""
     path = Path(path)
     if not path.is_file():
@@ -116,7 +116,7 @@ def read_point(path, names):
 
 
 def mirror(folder, vdd):
-    record = read_point(folder / "mirror.txt", [*OUTPUTS, "v(ical)"])
+    record = read_printed(folder / "mirror.txt", [*OUTPUTS, "v(ical)"])
     outputs = [record[name] for name in OUTPUTS]
     ical = record["v(ical)"] / RCAL_OHM
     first, last = outputs[0], outputs[-1]
