@@ -26,6 +26,22 @@ XMG1 IT PDB VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 
 XMK1 IT IT K VSSA sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMK2 K PDB IR VSSA sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58            $ open in power-down, where IT is high and IR grounded
 
+* Wake-up slew booster. After a sleep the DAC's current alone slews the gate
+* line down to its level, and at ss_cold that is the longest step of ICAL's
+* wake-up. XBS, a small copy of a unit, is compared with I_R / 10 from XBR.
+* While the copy carries less, XBST sinks about twice I_R from IT through
+* XBL, whose gate sits on IR. The copy's settled current is I_T / 4, at
+* least 1.5 times the comparison, so the booster is off in regulation at
+* every code.
+XBS  SN IT  VDDA VDDA sky130_fd_pr__pfet_01v8 w=6.75 l=1.35 ad=1.96 as=1.96 pd=14.08 ps=14.08     $ unit density, I_T / 4 settled
+XBR  SN IR  VSSA VSSA sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58            $ DAC unit density, I_R / 10
+XBPU SN PDB VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58        $ holds SN high in power-down
+XBIP BG SN  VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XBIN BG SN  VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XBST IT BG  BS   VSSA sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58               $ switch only
+XBL  BS IR  BL   VSSA sky130_fd_pr__nfet_01v8 w=3 l=1 mult=9 m=9 ad=0.87 as=0.87 pd=6.58 ps=6.58    $ W/L 27 on IR, about twice I_R
+XBSW BL PDB VSSA VSSA sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58               $ open in power-down
+
 * input, gate line taken from the cascode drain
 XMIA XI IT VDDA VDDA sky130_fd_pr__pfet_01v8 w=27 l=2.7 ad=7.83 as=7.83 pd=54.58 ps=54.58
 XMIB XI IT VDDA VDDA sky130_fd_pr__pfet_01v8 w=27 l=2.7 ad=7.83 as=7.83 pd=54.58 ps=54.58

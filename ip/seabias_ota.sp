@@ -41,6 +41,11 @@ XMS3 NC PDB VDDA VDDA sky130_fd_pr__pfet_01v8 w=1   l=0.5 ad=0.29  as=0.29  pd=2
 XMS4 VBN PDI VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ switch only
 XMPD VG PDI VSSA VSSA sky130_fd_pr__nfet_01v8 w=1   l=0.5 ad=0.29  as=0.29  pd=2.58 ps=2.58   $ empties 10 pF in about 0.1 us
 
+* Replica drain held at VDDA in power-down. Grounding VG pulls it below VSSA
+* through XCC, and a wake-up from there waits for I_REP before the start-up
+* follower can lift VG. Held high, every wake-up starts as from a long sleep.
+XMPU IREP PDB VDDA VDDA sky130_fd_pr__pfet_01v8 w=1   l=0.5 ad=0.29  as=0.29  pd=2.58 ps=2.58   $ switch only
+
 * start-up follower
 * It conducts only while the replica drain sits a threshold above VG, which
 * never happens in regulation because VDSENSE stays below VDDA - 0.95 V.

@@ -570,8 +570,12 @@ def judge_dac(fingers, strips, leaves, ground="VSSA"):
 
 def mirror_outputs(leaves, unit_model, gate, cascode_gate):
     """The schematic's units and cascodes, the units on each drain node, and each node's output."""
-    units = [leaf for leaf in leaves if leaf.model == unit_model and leaf.nets[1] == gate]
     cascodes = [leaf for leaf in leaves if leaf.nets[1] == cascode_gate and leaf.nets[0] != cascode_gate]
+    cascoded = {net for c in cascodes for net in (c.nets[0], c.nets[2])}
+
+    # A device on the gate line whose drain meets no cascode (the wake-up
+    # booster's sense copy) is no unit of the mirror.
+    units = [leaf for leaf in leaves if leaf.model == unit_model and leaf.nets[1] == gate and leaf.nets[0] in cascoded]
     drains = defaultdict(list)
     for leaf in units:
         drains[leaf.nets[0]].append(leaf)

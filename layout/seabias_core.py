@@ -1100,15 +1100,17 @@ MIRROR_TAP_GAP      = 0.6      # diffusion to n-tap
 
 # Channel tracks from the bottom. Nets that also come up from the small
 # devices take the low tracks, so that no trunk from below meets one from above.
-MIRROR_CHANNEL      = ["PD", "PDB", "VDDA", "IT", "IBMIR", "IREP", "ICAL", "IOUT1", "IOUT2", "IOUT3", "IOUT4"]
+MIRROR_CHANNEL      = ["IR", "SN", "BG", "PD", "PDB", "VDDA", "IT", "IBMIR", "IREP", "ICAL", "IOUT1", "IOUT2",
+                       "IOUT3", "IOUT4"]
 MIRROR_PORTS        = ["PD", "IT", "IBMIR", "IREP", "ICAL", "IOUT1", "IOUT2", "IOUT3", "IOUT4"]
 
 MIRROR_RING_X       = 0.5
 MIRROR_UNIT_X       = MIRROR_RING_X + TAP_WIDTH + MIRROR_TAP_GAP
 MIRROR_SMALL_Y      = 1.6
+MIRROR_BOOST_X      = 29.0
 MIRROR_CHANNEL_Y    = 7.2
-MIRROR_CASCODE_Y    = 13.6
-MIRROR_UNIT_Y       = 26.0
+MIRROR_CASCODE_Y    = 15.1
+MIRROR_UNIT_Y       = 27.5
 
 
 def draw_seabias_mirror(cell):
@@ -1195,7 +1197,27 @@ def draw_seabias_mirror(cell):
     for row in (bias, pullups, inverter_p):
         tie_down(cell, row, "VDDA", ntap_y + 0.2)
     clamp = placed(cell, "nfet_01v8", 1, 1, ["IT", "K", "IR"], ["IT", "PDB"], x=23.0, y=MIRROR_SMALL_Y)
-    tap_strip(cell, "p", 16.5, ntap_y, 27.0, ntap_y + TAP_WIDTH)
+
+    # wake-up booster: limiter row with its two switches, comparison sink,
+    # inverter, then the sense copy and pull-ups in an n-well of their own
+    limiter = placed(cell, "nfet_01v8", 3, 1, ["IT", "BS"] + ["BL", "BS"] * 4 + ["BL", "VSSA"],
+                     ["BG"] + ["IR"] * 9 + ["PDB"], x=MIRROR_BOOST_X, y=MIRROR_SMALL_Y)
+    compare = placed(cell, "nfet_01v8", 4, 4, ["VSSA", "SN", "VSSA"], "IR", x=limiter.diffusion.right + 2.0,
+                     y=MIRROR_SMALL_Y)
+    boost_n = placed(cell, "nfet_01v8", 1, 0.5, ["VSSA", "BG"], "SN", x=compare.diffusion.right + 2.0,
+                     y=MIRROR_SMALL_Y)
+    tap_strip(cell, "p", 16.5, ntap_y, boost_n.diffusion.right + 0.5, ntap_y + TAP_WIDTH)
+    for row in (limiter, compare, boost_n):
+        tie_down(cell, row, "VSSA", ntap_y + 0.2)
+
+    island_x = boost_n.diffusion.right + 2.5
+    sense = placed(cell, "pfet_01v8", 3.375, 1.35, ["VDDA", "SN", "VDDA"], "IT", x=island_x, y=MIRROR_SMALL_Y)
+    boost_p = placed(cell, "pfet_01v8", 1, 0.5, ["SN", "VDDA", "BG"], ["PDB", "SN"],
+                     x=sense.diffusion.right + 1.5, y=MIRROR_SMALL_Y)
+    tap_strip(cell, "n", island_x, ntap_y, boost_p.diffusion.right, ntap_y + TAP_WIDTH)
+    for row in (sense, boost_p):
+        tie_down(cell, row, "VDDA", ntap_y + 0.2)
+    rect(cell, "nwell", island_x - 1.0, 0.0, boost_p.diffusion.right + 1.0, MIRROR_CHANNEL_Y)
     tie_down(cell, inverter_n, "VSSA", ntap_y + 0.2)
 
     wiring.trunk("IBMIR", 4.0, bias.buses["IBMIR"], bias.gate_buses["IBMIR"])
@@ -1209,6 +1231,26 @@ def draw_seabias_mirror(cell):
     wiring.trunk("PDB",   17.9, inverter_n.buses["PDB"])
     wiring.trunk("IT",    23.5, clamp.buses["IT"], clamp.gate_buses["IT"])
     wiring.trunk("PDB",   24.7, clamp.gate_buses["PDB"])
+    wiring.trunk("IR",    26.2, clamp.buses["IR"])
+
+    def at(row, k):
+        return row.stripes[k]
+
+    wiring.trunk("IT",  at(limiter, 0), limiter.buses["IT"])
+    wiring.trunk("BG",  at(limiter, 1), limiter.gate_buses["BG"])
+    wiring.trunk("IR",  at(limiter, 5), limiter.gate_buses["IR"])
+    wiring.trunk("PDB", at(limiter, 11), limiter.gate_buses["PDB"])
+    wiring.trunk("IR",  at(compare, 0), compare.gate_buses["IR"])
+    wiring.trunk("SN",  at(compare, 1), compare.buses["SN"])
+    wiring.trunk("SN",  at(boost_n, 0), boost_n.gate_buses["SN"])
+    wiring.trunk("BG",  at(boost_n, 1), boost_n.buses["BG"])
+    wiring.trunk("IT",  at(sense, 0), sense.gate_buses["IT"])
+    wiring.trunk("SN",  at(sense, 1), sense.buses["SN"])
+    wiring.trunk("VDDA", at(sense, 2) + 0.7, db.DBox(at(sense, 2) + 0.5, ntap_y + 0.05, at(sense, 2) + 0.9,
+                                                     ntap_y + TAP_WIDTH - 0.05), bottom="met1")
+    wiring.trunk("PDB", at(boost_p, 0), boost_p.gate_buses["PDB"])
+    wiring.trunk("SN",  at(boost_p, 1), boost_p.buses["SN"], boost_p.gate_buses["SN"])
+    wiring.trunk("BG",  at(boost_p, 2), boost_p.buses["BG"])
 
     # n-wells: the rows and channel in one, the small PMOS in a notch that
     # keeps the inverter's NMOS out
