@@ -22,9 +22,9 @@ XMB  IBCMP IBCMP VDDA VDDA sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.
 XMBS IBCMP PDB VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58          $ PD lifts the bias line
 XMT  TAIL IBCMP VDDA VDDA sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58        $ 4x the diode
 
-* input pair, 200 um2 each for 0.8 mV offset sigma
-XP1  A INP TAIL VDDA sky130_fd_pr__pfet_01v8_lvt w=40 l=5 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XP2  B INN TAIL VDDA sky130_fd_pr__pfet_01v8_lvt w=40 l=5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* input pair, 450 um2 each, the larger share of the 1 mV offset budget
+XP1  A INP TAIL VDDA sky130_fd_pr__pfet_01v8_lvt w=60 l=7.5 ad=17.4 as=17.4 pd=120.58 ps=120.58
+XP2  B INN TAIL VDDA sky130_fd_pr__pfet_01v8_lvt w=60 l=7.5 ad=17.4 as=17.4 pd=120.58 ps=120.58
 
 * loads, diodes with a cross-coupled pair at 0.7 of their width for a gain near 4
 XLA  A A VSSA VSSA sky130_fd_pr__nfet_01v8 w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
@@ -58,8 +58,8 @@ XG6 CK CKN VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 * ----------------------------------------------------------------------------
 
 XLT  S CK VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XL1  P B S VSSA sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58      $ 2 um2, offset divided by the preamp gain
-XL2  Q A S VSSA sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XL1  P B S VSSA sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ 8 um2, offset divided by the preamp gain
+XL2  Q A S VSSA sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XL3  OUTN OUTP P VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XL4  OUTP OUTN Q VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XL5  OUTN OUTP VDDD VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
