@@ -33,13 +33,26 @@ V_REF = 0.5
 NOISE_BAND = (1e3, 10e6)    # Hz, integrated output current noise
 
 # Comparator offset by successive approximation on every instance at once
-# Each input is set by the operating point, so the strobe comes early.
+# The nominal search spans 256 mV, and the mismatch search spans 32 mV about
+# the nominal offset, rounded to a whole mV so that both searches end on the
+# same 0.25 mV grid. Each input is set by the operating point, so the strobe
+# comes early, and the latch has settled within 3 ns of the strobe's edge.
+# An earlier strobe moves decisions within 0.1 mV of a trip point, because the
+# time steps that lead up to its edge differ, so it stays at 20 ns.
 OFFSET_STEPS_MV = [128, 64, 32, 16, 8, 4, 2, 1, 0.5, 0.25]
 OFFSET_RANGE_MV = sum(OFFSET_STEPS_MV)
+SPREAD_STEPS_MV = OFFSET_STEPS_MV[3:]
+SPREAD_RANGE_MV = sum(SPREAD_STEPS_MV)
 STROBE_AT = 20e-9
-STROBE_WIDTH = 100e-9
-DECIDE_AT = 110e-9
-TRIAL_STOP = 120e-9
+STROBE_WIDTH = 40e-9
+DECIDE_AT = 50e-9
+TRIAL_STOP = 55e-9
+TRIAL_STEP = 2e-9
+
+# KLU factors the large operating-point decks about twice as fast as the
+# default solver, with the same printed values. It breaks .noise, so the
+# noise deck keeps the default.
+OP_SOLVER = "option klu"
 
 HISTOGRAM_EDGES_PCT = np.arange(-40.0, 40.25, 0.5)
 
@@ -124,7 +137,7 @@ def trim_path_control(vdd):
     A DC sweep of the code steps every bit at once and takes a minute, so the
     line is fitted through separate operating points.
     """
-    lines = []
+    lines = [OP_SOLVER]
     for half, codes in [(0, FIT_CODES), (1, HALF_CODES)]:
         lines += [f"alter vbh dc = {half * vdd:g}"]
         for code in codes:
@@ -232,7 +245,7 @@ def outputs_deck(header, netlist, count, vdd, it, bias):
     body = [f"VDDA vdda 0 {vdd:g}", f"VDDL vddl 0 {vdd:g}", "VPD  pd   0 0"]
     body += [output_chain(k, it, bias["ibmir_a"], bias["ibota_a"]) for k in range(count)]
     names = [name for k in range(count) for name in chain_names(k)]
-    control = ["op", *(f"print {name}" for name in names)]
+    control = [OP_SOLVER, "op", *(f"print {name}" for name in names)]
     return deck("model: mirror, OTA and LNA", header, netlist, "\n".join(body), "\n".join(control)), names
 
 
@@ -294,7 +307,8 @@ def units_block(folder, vdd, mismatch, ir):
     body += [f"VU{k} d d{k} 0\nXU{k} d{k} g 0 0 sky130_fd_pr__nfet_01v8 {device}" for k in range(UNIT_INSTANCES)]
     names = [f"i(vu{k})" for k in range(UNIT_INSTANCES)]
     text = "\n".join(["model: DAC units", f'.include "{mismatch}"', "", *body, "", ".control",
-                      "set num_threads=1", "op", *(f"print {name}" for name in names), ".endc", ".end", ""])
+                      "set num_threads=1", OP_SOLVER, "op", *(f"print {name}" for name in names), ".endc",
+                      ".end", ""])
     values = np.array(list(trim.read_log(trim.simulate(folder, "model_units", text), names).values()))
     if np.any(values <= 0):
         raise MeasureError("a DAC unit carries no current")
@@ -305,15 +319,16 @@ def units_block(folder, vdd, mismatch, ir):
 # Comparator offset
 # ----------------------------------------------------------------------------
 
-def comparator_deck(header, netlist, count, vdd, ibcmp):
+def comparator_deck(header, netlist, count, vdd, ibcmp, steps=OFFSET_STEPS_MV, centre=0.0):
+    """A search on every instance's INP, starting at centre (V) above the reference."""
     body = [f"VDDA vdda 0 {vdd:g}", "VPD pd 0 0", f"VREF vref 0 {V_REF:g}", "RREF vref inn 1k",
             f"VSTR vstr 0 pulse(0 {vdd:g} {STROBE_AT:g} 5n 5n {STROBE_WIDTH:g} 1)", "RSTR vstr strobe 1k"]
     for k in range(count):
-        body += [f"IB{k} ib{k} 0 {ibcmp:.6e}", f"VIN{k} vin{k} 0 {V_REF:g}", f"RIN{k} vin{k} inp{k} 1k",
+        body += [f"IB{k} ib{k} 0 {ibcmp:.6e}", f"VIN{k} vin{k} 0 {V_REF + centre:.6g}", f"RIN{k} vin{k} inp{k} 1k",
                  f"XCMP{k} vdda 0 pd ib{k} inp{k} inn strobe cmp{k} seabias_cmp", f"CCMP{k} cmp{k} 0 5f"]
-    control = [f"let x{k} = 0" for k in range(count)]
-    for step in OFFSET_STEPS_MV:
-        control += [f"tran 2n {TRIAL_STOP:g}"]
+    control = [f"let x{k} = {centre:.6g}" for k in range(count)]
+    for step in steps:
+        control += [f"tran {TRIAL_STEP:g} {TRIAL_STOP:g} 0 {TRIAL_STEP:g}"]
         for k in range(count):
             control += [f"meas tran d{k} find v(cmp{k}) at={DECIDE_AT:g}",
                         f"if d{k} gt {vdd / 2:g}", f"let x{k} = x{k} - {step * 1e-3:g}", "else",
@@ -323,17 +338,31 @@ def comparator_deck(header, netlist, count, vdd, ibcmp):
     return deck("model: comparator offsets", header, netlist, "\n".join(body), "\n".join(control))
 
 
+def spread_centre(nominal):
+    """Start of the mismatch search: the nominal offset rounded to a whole mV, in V."""
+    if nominal != nominal or abs(nominal) >= OFFSET_RANGE_MV * 1e-3:
+        raise MeasureError(f"nominal offset {nominal!r} V lies outside the search")
+    return round(nominal * 1e3) * 1e-3
+
+
 def comparator_block(folder, vdd, header, mismatch, netlist, ibcmp):
-    """The input that flips each comparator, by a search on its INP; the last step is the resolution."""
+    """The input that flips each comparator, by a search on its INP; the last step is the resolution.
+
+    The instances with mismatch are searched about the nominal offset, which a
+    fault in the pair can move far from zero.
+    """
     text = comparator_deck(header, netlist, 1, vdd, ibcmp)
     nominal = trim.read_log(trim.simulate(folder, "model_comparator", text), ["x0"])["x0"]
+    if abs(nominal) >= (OFFSET_RANGE_MV - OFFSET_STEPS_MV[-1]) * 1e-3:
+        raise MeasureError(f"the nominal offset reached the end of the {OFFSET_RANGE_MV:g} mV search")
 
-    text = comparator_deck(mismatch, netlist, COMPARATOR_INSTANCES, vdd, ibcmp)
+    centre = spread_centre(nominal)
+    text = comparator_deck(mismatch, netlist, COMPARATOR_INSTANCES, vdd, ibcmp, SPREAD_STEPS_MV, centre)
     names = [f"x{k}" for k in range(COMPARATOR_INSTANCES)]
     offsets = np.array(list(trim.read_log(trim.simulate(folder, "model_comparator_mismatch", text), names).values()))
-    limit = (OFFSET_RANGE_MV - OFFSET_STEPS_MV[-1]) * 1e-3
-    if abs(nominal) >= limit or np.any(np.abs(offsets) >= limit):
-        raise MeasureError(f"a comparator offset reached the end of the {OFFSET_RANGE_MV:g} mV search")
+    if np.any(np.abs(offsets - centre) >= (SPREAD_RANGE_MV - SPREAD_STEPS_MV[-1]) * 1e-3):
+        raise MeasureError(f"a comparator offset reached the end of the {SPREAD_RANGE_MV:g} mV search "
+                           f"about {centre * 1e3:g} mV")
     return nominal, float(np.std(offsets, ddof=1))
 
 

@@ -16,6 +16,7 @@ MIDSCALE = CODES >> 1
 OUTPUTS = 4
 REPLICA_UNITS = 6           # mirror units in I_REP
 TOLERANCE_PCT = 4.0         # the specification's window on every trimmed current
+LNA_WIDE_PCT = 10.0         # second window, reported for the LNA current only
 RESISTOR_TOLERANCE = 1e-3   # the off-chip 25 kohm, 0.1 %
 
 
@@ -252,14 +253,41 @@ def within(errors_pct, tolerance_pct=TOLERANCE_PCT):
     return np.abs(errors_pct) <= tolerance_pct
 
 
+def draw_columns(draws):
+    """SAT, ICAL, IOUT1 to IOUT4 and the LNA error of a draw set, checked for shape and value."""
+    try:
+        sat = np.asarray(draws["sat"])
+        columns = [np.asarray(draws[name], dtype=float) for name in ["ical_pct", "iout_pct", "lna_pct"]]
+    except KeyError as missing:
+        raise ModelError(f"the draws hold no {missing.args[0]}") from None
+    except (TypeError, ValueError):
+        raise ModelError("the draws hold an error that is no number") from None
+    ical, iout, lna = columns
+    if sat.dtype != bool:
+        raise ModelError("SAT of the draws must be true or false")
+    count = sat.shape
+    if len(count) != 1 or count[0] < 1 or ical.shape != count or lna.shape != count:
+        raise ModelError("SAT, ICAL and the LNA current need one value for each draw")
+    if iout.shape != (OUTPUTS, count[0]):
+        raise ModelError(f"IOUT needs {OUTPUTS} rows of one value for each draw")
+    if not all(np.all(np.isfinite(column)) for column in columns):
+        raise ModelError("the draws hold an error that is not finite")
+    return sat, ical, iout, lna
+
+
 def yields_pct(draws):
-    """Shares of draws in the window: every output with the LNA, the outputs alone, the LNA alone."""
-    outputs = within(draws["ical_pct"]) & np.all(within(draws["iout_pct"]), axis=0)
-    lna = within(draws["lna_pct"])
+    """The calibration's yield, and the LNA current's shares within 4 % and 10 %.
+
+    A draw yields when ICAL and IOUT1 to IOUT4 are within the window and SAT
+    is low. The LNA current is held to the replica's own mismatch, which the
+    trim cannot remove, so it is reported apart.
+    """
+    sat, ical, iout, lna = draw_columns(draws)
+    outputs = within(ical) & np.all(within(iout), axis=0) & ~sat
     return {
-        "yield_pct": 100 * float(np.mean(outputs & lna)),
-        "yield_outputs_pct": 100 * float(np.mean(outputs)),
-        "yield_lna_pct": 100 * float(np.mean(lna)),
+        "yield_pct": 100 * float(np.mean(outputs)),
+        "lna_yield_4pct": 100 * float(np.mean(within(lna))),
+        "lna_yield_10pct": 100 * float(np.mean(within(lna, LNA_WIDE_PCT))),
     }
 
 

@@ -114,17 +114,81 @@ def test_worst_signed_in_both_orders():
 def test_draws_without_mismatch_all_reach_the_calibrated_code():
     draws = model.draw(parameters(v_ref_v=0.5 + 0.3 * LSB_VOLTS), 200, seed=3)
     assert np.all(draws["code"] == 32)
+    assert not np.any(draws["sat"])
     assert np.allclose(draws["ical_pct"], 0.5 / 80 * 100)
     assert model.yields_pct(draws)["yield_pct"] == 100.0
+
+
+def test_saturated_search_in_the_window_does_not_yield():
+    # I_R such that code 63 with HALF is 1 % low: the outputs are in the
+    # window, but the final check still finds the current low and sets SAT
+    ir = 0.99 * 20e-6 * 80 / 111.5
+    draws = model.draw(parameters(ir_a=ir, lna_ratio=16.0 * 0.99 ** -1), 500, seed=4)
+    assert np.all(draws["code"] == 63)
+    assert np.all(draws["sat"])
+    assert np.allclose(draws["ical_pct"], -1.0)
+    yields = model.yields_pct(draws)
+    assert yields["yield_pct"] == 0.0
+    assert yields["lna_yield_4pct"] == 100.0
+
+
+def flat_draws(count, **columns):
+    draws = {"sat": np.zeros(count, dtype=bool), "ical_pct": np.zeros(count),
+             "iout_pct": np.zeros((model.OUTPUTS, count)), "lna_pct": np.zeros(count)}
+    draws.update(columns)
+    return draws
+
+
+def test_yield_counts_sat_and_every_output():
+    iout = np.zeros((model.OUTPUTS, 8))
+    iout[2, 5] = -4.5
+    draws = flat_draws(8, sat=np.array([False, True, False, False, False, False, False, False]),
+                       ical_pct=np.array([0.0, 0.0, 3.9, 4.1, -3.9, 0.0, 0.0, -4.2]), iout_pct=iout)
+    assert model.yields_pct(draws)["yield_pct"] == pytest.approx(100 * 4 / 8)
+    reversed_draws = {name: value[..., ::-1] for name, value in draws.items()}
+    assert model.yields_pct(reversed_draws)["yield_pct"] == pytest.approx(100 * 4 / 8)
+
+
+def test_sat_high_lowers_the_yield_of_draws_in_the_window():
+    clean = model.yields_pct(flat_draws(4))
+    flagged = model.yields_pct(flat_draws(4, sat=np.array([False, True, False, True])))
+    assert clean["yield_pct"] == 100.0
+    assert flagged["yield_pct"] == 50.0
+    assert flagged["lna_yield_4pct"] == clean["lna_yield_4pct"] == 100.0
+
+
+def test_lna_shares_within_4_and_10_percent():
+    draws = flat_draws(5, lna_pct=np.array([3.0, -5.0, 9.0, -11.0, 0.0]))
+    yields = model.yields_pct(draws)
+    assert yields["lna_yield_4pct"] == pytest.approx(40.0)
+    assert yields["lna_yield_10pct"] == pytest.approx(80.0)
+    assert yields["yield_pct"] == 100.0
 
 
 def test_lna_counted_apart():
     draws = model.draw(parameters(lna_sigma=0.2), 20_000, seed=1)
     yields = model.yields_pct(draws)
-    assert yields["yield_outputs_pct"] == 100.0
-    # |N(0, 20 %)| within about 4 %: erf(4.3 / (20 sqrt 2)) near 17 %
-    assert 12.0 < yields["yield_lna_pct"] < 22.0
-    assert yields["yield_pct"] == yields["yield_lna_pct"]
+    assert yields["yield_pct"] == 100.0
+    # |N(0, 20 %)| within about 4 % and 10 %: erf(4.3 / (20 sqrt 2)) near 17 %,
+    # erf(10 / (20 sqrt 2)) near 38 %
+    assert 12.0 < yields["lna_yield_4pct"] < 22.0
+    assert 33.0 < yields["lna_yield_10pct"] < 44.0
+
+
+@pytest.mark.parametrize("changes", [
+    {"sat": np.zeros(4)}, {"lna_pct": np.array([0.0, 1.0, math.nan, 0.0])}, {"ical_pct": np.zeros(3)},
+    {"iout_pct": np.zeros((3, 4))}, {"ical_pct": np.array(["a", "b", "c", "d"])},
+])
+def test_garbled_draws_fail(changes):
+    with pytest.raises(model.ModelError):
+        model.yields_pct(flat_draws(4, **changes))
+
+
+def test_draws_without_sat_fail():
+    draws = flat_draws(4)
+    del draws["sat"]
+    with pytest.raises(model.ModelError, match="sat"):
+        model.yields_pct(draws)
 
 
 def test_offset_sigma_widens_the_trimmed_error():
@@ -262,11 +326,52 @@ def test_offset_search_lowers_the_input_after_a_high_decision():
     assert branch[1] == "if d1 gt 0.9"
     assert branch[2] == "let x1 = x1 - 0.128"
     assert branch[4] == "let x1 = x1 + 0.128"
-    assert control.count("tran 2n") == len(bench.OFFSET_STEPS_MV)
+    assert control.count("\ntran ") == len(bench.OFFSET_STEPS_MV)
     assert "reset" not in control.split()
 
 
+def test_spread_search_starts_at_its_centre_with_fine_steps():
+    text = bench.comparator_deck("header.spice", "cells.spice", 3, 1.62, 5e-6, bench.SPREAD_STEPS_MV, -0.086)
+    assert "VIN2 vin2 0 0.414\n" in text
+    control = text[text.index(".control"):]
+    assert "let x0 = -0.086\n" in control
+    assert control.count("\ntran ") == len(bench.SPREAD_STEPS_MV)
+    first = control.index("meas tran d2 find v(cmp2)")
+    assert control[first:first + 200].splitlines()[2] == "let x2 = x2 - 0.016"
+
+
+def test_spread_centre_rounds_to_a_whole_millivolt_in_both_signs():
+    assert bench.spread_centre(0.25e-3) == 0.0
+    assert bench.spread_centre(-85.75e-3) == pytest.approx(-86e-3)
+    assert bench.spread_centre(85.25e-3) == pytest.approx(85e-3)
+    assert bench.spread_centre(-1.75e-3) == pytest.approx(-2e-3)
+    for bad in [math.nan, 0.3, -0.256]:
+        with pytest.raises(MeasureError):
+            bench.spread_centre(bad)
+
+
+def last_inputs(trip_mv, steps, centre_mv):
+    """Input of each trial of an ideal comparator search, as the deck runs it."""
+    x = centre_mv
+    inputs = []
+    for step in steps:
+        inputs.append(x)
+        x = x - step if x > trip_mv else x + step
+    return inputs, x
+
+
+def test_spread_search_ends_where_the_wide_search_ends():
+    for trip in [0.1, -0.6, 1.3, -2.9, 7.45, -85.8, 84.2]:
+        _, wide = last_inputs(trip, bench.OFFSET_STEPS_MV, 0.0)
+        nominal = wide + (0.4 if trip > 0 else -0.7)
+        inputs, narrow = last_inputs(trip, bench.SPREAD_STEPS_MV, bench.spread_centre(nominal * 1e-3) * 1e3)
+        assert narrow == pytest.approx(wide)
+        assert abs(narrow - trip) <= bench.SPREAD_STEPS_MV[-1]
+        assert inputs[-1] == pytest.approx(last_inputs(trip, bench.OFFSET_STEPS_MV, 0.0)[0][-1])
+
+
 def test_offset_steps_halve_down_to_the_resolution():
-    steps = bench.OFFSET_STEPS_MV
-    assert all(later == earlier / 2 for earlier, later in zip(steps, steps[1:]))
-    assert bench.OFFSET_RANGE_MV == pytest.approx(2 * steps[0] - steps[-1])
+    for steps, span in [(bench.OFFSET_STEPS_MV, bench.OFFSET_RANGE_MV), (bench.SPREAD_STEPS_MV, bench.SPREAD_RANGE_MV)]:
+        assert all(later == earlier / 2 for earlier, later in zip(steps, steps[1:]))
+        assert span == pytest.approx(2 * steps[0] - steps[-1])
+    assert bench.SPREAD_STEPS_MV[-1] == bench.OFFSET_STEPS_MV[-1]
