@@ -33,12 +33,13 @@ V_REF = 0.5
 NOISE_BAND = (1e3, 10e6)    # Hz, integrated output current noise
 
 # Comparator offset by successive approximation on every instance at once
-# The nominal search spans 256 mV, and the mismatch search spans 32 mV about
-# the nominal offset, rounded to a whole mV so that both searches end on the
-# same 0.25 mV grid. Each input is set by the operating point, so the strobe
-# comes early, and the latch has settled within 3 ns of the strobe's edge.
-# An earlier strobe moves decisions within 0.1 mV of a trip point, because the
-# time steps that lead up to its edge differ, so it stays at 20 ns.
+# The nominal search reaches 256 mV either side of zero. The mismatch search
+# reaches 32 mV either side of the nominal offset, rounded to a whole mV so
+# that both searches end on the same 0.25 mV grid. Each input is set by the
+# operating point, so the strobe comes early, and the latch has settled within
+# a few ns of the strobe's edge. An earlier strobe moves decisions within
+# 0.1 mV of a trip point, because the time steps that lead up to its edge
+# differ, so it stays at 20 ns.
 OFFSET_STEPS_MV = [128, 64, 32, 16, 8, 4, 2, 1, 0.5, 0.25]
 OFFSET_RANGE_MV = sum(OFFSET_STEPS_MV)
 SPREAD_STEPS_MV = OFFSET_STEPS_MV[3:]
@@ -49,9 +50,9 @@ DECIDE_AT = 50e-9
 TRIAL_STOP = 55e-9
 TRIAL_STEP = 2e-9
 
-# KLU factors the large operating-point decks about twice as fast as the
-# default solver, with the same printed values. It breaks .noise, so the
-# noise deck keeps the default.
+# KLU solves the large operating-point decks faster than the default solver,
+# with the same printed values. It breaks .noise, so the noise deck keeps the
+# default.
 OP_SOLVER = "option klu"
 
 HISTOGRAM_EDGES_PCT = np.arange(-40.0, 40.25, 0.5)
