@@ -13,7 +13,8 @@ from pathlib import Path
 
 import numpy as np
 
-from measure import deck_params
+import model as model_bench
+from measure import MeasureError, deck_params
 
 # ----------------------------------------------------------------------------
 # Bench settings
@@ -64,6 +65,13 @@ HEAD_CONTACTS     = 1          # licon in each head
 # c = 0.395j) do not hold at L = 0.15 um.
 INDUCED_GATE_NOTE = ("note: no induced gate noise in J_opt or NFmin, because "
                      "nfet_01v8 runs in ngspice's BSIM4 4.5 code, which has none")
+
+# LNA current spread, gate-line chains with the kit's mismatch
+CHAIN_INSTANCES   = 40
+REPLICA_FEED_UA   = 2 * REPLICA_FINGER_UA   # uA, ideal I_REP
+OTA_BIAS_UA       = 5.0        # uA, ideal IBOTA, I_R / 4 at tt
+SPREAD_SIGMAS     = 3.0
+DENSITY_TOLERANCE = 5e-3       # relative, simulated against asked density
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?|[-+]?nan|[-+]?inf"
 
@@ -234,6 +242,79 @@ def find_minimum(densities, values):
         raise ValueError("no minimum between the three lowest points")
     x_min = -slope / (2 * curvature)
     return math.exp(x_min), offset - slope ** 2 / (4 * curvature)
+
+
+# ----------------------------------------------------------------------------
+# LNA current spread and its noise cost
+# ----------------------------------------------------------------------------
+
+def relative_sigma(currents):
+    """Sample sigma over the mean of the LNA currents."""
+    currents = np.asarray(currents, dtype=float)
+    if currents.ndim != 1 or currents.size < 2:
+        raise ValueError("need at least two LNA currents")
+    if not np.all(np.isfinite(currents)) or np.any(currents <= 0):
+        raise ValueError("every LNA current must be positive and finite")
+    return float(np.std(currents, ddof=1) / np.mean(currents))
+
+
+def scaled_densities(j_opt, sigma, sigmas=SPREAD_SIGMAS):
+    """J_opt scaled by (1 - n sigma) and (1 + n sigma)."""
+    j_opt, sigma = float(j_opt), float(sigma)
+    if not (math.isfinite(j_opt) and math.isfinite(sigma)) or j_opt <= 0:
+        raise ValueError("J_opt must be positive and sigma finite")
+    if not 0 < sigmas * sigma < 1:
+        raise ValueError(f"{sigmas:g} sigma of {sigma:.3g} leaves no density below J_opt")
+    return j_opt * (1 - sigmas * sigma), j_opt * (1 + sigmas * sigma)
+
+
+def noise_cost(nfmin_opt, nfmin_low, nfmin_high):
+    """The larger NFmin rise over J_opt of the two scaled densities, in dB.
+
+    A density that beats J_opt means that J_opt is not the minimum, so it
+    raises instead of reporting a smaller cost.
+    """
+    values = [float(value) for value in (nfmin_opt, nfmin_low, nfmin_high)]
+    if not all(math.isfinite(value) for value in values):
+        raise ValueError("non-finite NFmin")
+    rises = [values[1] - values[0], values[2] - values[0]]
+    if min(rises) < 0:
+        raise ValueError(f"NFmin falls by {-min(rises):.3g} dB away from J_opt")
+    return max(rises)
+
+
+def chain(index):
+    """Ideal I_REP and OTA bias, the OTA with its replica, the bench LNA on VG."""
+    k = index
+    return f"""\
+IR{k}   vdda   rep{k} {REPLICA_FEED_UA * 1e-6:.6e}
+IB{k}   ibo{k} 0      {OTA_BIAS_UA * 1e-6:.6e}
+XOTA{k} vdda 0 pd ibo{k} rep{k} rep{k} vds{k} vg{k} seabias_ota
+VL{k}   vddl   ls{k}  0
+XLNA{k} vg{k} vds{k} ls{k} 0 bench_lna
+"""
+
+
+def spread_deck(header, netlist, vdd, count):
+    body = [f"VDDA vdda 0 {vdd:g}", f"VDDL vddl 0 {vdd:g}", "VPD  pd   0 0"]
+    body += [chain(k) for k in range(count)]
+    names = [f"lna_{k}" for k in range(count)]
+    control = [model_bench.OP_SOLVER, "op", *(f"let lna_{k} = i(vl{k})" for k in range(count)),
+               *(f"print {name}" for name in names)]
+    text = model_bench.deck("density: LNA current spread", header, netlist, "\n".join(body),
+                            "\n".join(control))
+    return text, names
+
+
+def lna_spread(workdir, vdd, header, netlist):
+    """Sigma of the LNA current over gate-line chains, each with its own mismatch."""
+    mismatch = workdir / "mismatch_header.spice"
+    mismatch.write_text(model_bench.mismatch_header(header))
+    text, names = spread_deck(mismatch, netlist, vdd, CHAIN_INSTANCES)
+    deck = workdir / "density_spread.sp"
+    deck.write_text(text)
+    values = read_values(run_ngspice(deck, workdir), names)
+    return relative_sigma([values[name] for name in names])
 
 
 # ----------------------------------------------------------------------------
@@ -418,8 +499,8 @@ def source_admittances(cgg):
             for g in SOURCE_CONDUCTANCES for b in SOURCE_SUSCEPTANCES]
 
 
-def bias_points(header, workdir, width, tag):
-    """Gate biases and source elements of every density point, from a DC sweep."""
+def gate_sweep(header, workdir, width, tag):
+    """Drain current and gate capacitance of the finger against its gate voltage."""
     sweep = workdir / f"density_sweep_{tag}.sp"
     sweep.write_text(sweep_deck(header, width))
     table_file = workdir / "sweep.txt"
@@ -431,19 +512,30 @@ def bias_points(header, workdir, width, tag):
     table = read_table(table_file.read_text(), 4)
     table_file.rename(workdir / f"sweep_{tag}.txt")
     gate, drain, cgg = table[:, 0], table[:, 1], table[:, 3]
-    density = drain / width * 1e6
-    if np.any(np.diff(density) <= 0):
+    if np.any(np.diff(drain) <= 0):
         raise RuntimeError("drain current does not rise with the gate voltage")
+    return gate, drain, cgg
 
-    targets = np.geomspace(DENSITY_LOW, DENSITY_HIGH, DENSITY_POINTS)
-    if targets[-1] > density[-1] or targets[0] < density[0]:
+
+def biases_at(sweep, width, targets):
+    """Gate biases and source elements at the densities asked, from the gate sweep."""
+    gate, drain, cgg = sweep
+    density = drain / width * 1e6
+    targets = np.asarray(targets, dtype=float)
+    if np.max(targets) > density[-1] or np.min(targets) < density[0]:
         raise RuntimeError("gate sweep does not span the density range")
     log_density = np.log(density)
     biases = np.interp(np.log(targets), log_density, gate)
     capacitances = np.interp(np.log(targets), log_density, cgg)
     admittances = [source_admittances(c) for c in capacitances]
     sources = [[source_elements(y) for y in row] for row in admittances]
-    return biases, admittances, sources, (gate, drain, cgg)
+    return biases, admittances, sources, sweep
+
+
+def bias_points(header, workdir, width, tag):
+    """Gate biases and source elements of every density point, from a DC sweep."""
+    targets = np.geomspace(DENSITY_LOW, DENSITY_HIGH, DENSITY_POINTS)
+    return biases_at(gate_sweep(header, workdir, width, tag), width, targets)
 
 
 def noise_points(header, workdir, width, temperature, tag, bias, resistance=None):
@@ -582,7 +674,19 @@ def compare_widths(header, workdir, widths, temperature):
         print(f"w_f_self_consistent_drain_only_um = {width_bare:.3f}")
 
 
-def unit_finger(header, workdir, temperature):
+def scaled_points(header, workdir, temperature, sweep, resistance, densities):
+    """NFmin simulated at each density asked, checked against the density reached."""
+    bias = biases_at(sweep, FINGER_WIDTH, densities)
+    points = noise_points(header, workdir, FINGER_WIDTH, temperature, "scaled", bias, resistance)
+    for point, target in zip(points, densities):
+        if point["residual"] > 1e-3:
+            raise RuntimeError(f"noise parameters fit F only to {point['residual']:.3g}")
+        if abs(point["density"] / target - 1) > DENSITY_TOLERANCE:
+            raise RuntimeError(f"density {point['density']:.4g} uA/um against {target:.4g} uA/um asked")
+    return [point["nfmin_db"] for point in points]
+
+
+def unit_finger(header, workdir, temperature, vdd, netlist):
     resistance = finger_gate_resistance(FINGER_WIDTH)
     with_gate, drain_only, sweep = characterise(header, workdir, FINGER_WIDTH,
                                                 temperature, "unit", resistance)
@@ -609,6 +713,18 @@ def unit_finger(header, workdir, temperature):
     print(f"rn_ohm = {nearest['rn']:.1f}")
     print(f"gopt_ms = {nearest['yopt'].real * 1e3:.5f}")
     print(f"bopt_ms = {nearest['yopt'].imag * 1e3:.5f}")
+
+    sigma = lna_spread(workdir, vdd, header, netlist)
+    low, high = scaled_densities(j_opt, sigma)
+    nfmin_low, nfmin_opt, nfmin_high = scaled_points(header, workdir, temperature, sweep,
+                                                     resistance, [low, j_opt, high])
+    print(f"lna_sigma_pct = {sigma * 100:.3f}")
+    print(f"j_low_ua_per_um = {low:.2f}")
+    print(f"j_high_ua_per_um = {high:.2f}")
+    print(f"nfmin_j_opt_db = {nfmin_opt:.5f}")
+    print(f"nfmin_low_db = {nfmin_low:.5f}")
+    print(f"nfmin_high_db = {nfmin_high:.5f}")
+    print(f"noise_cost_db = {noise_cost(nfmin_opt, nfmin_low, nfmin_high):.5f}")
     print(f"sanity_error = {error:.2e}")
     print(f"gate_resistor_error = {resistor_error:.2e}")
     print(f"fit_residual = {max(residual, residual_bare):.2e}")
@@ -622,10 +738,13 @@ def main():
     arguments = parser.parse_args()
 
     header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
     workdir = os.environ.get("SIGNOFF_DIR")
     celsius = os.environ.get("SIGNOFF_TEMP")
-    if not (header and workdir and celsius):
-        sys.exit("density: SIGNOFF_HEADER, SIGNOFF_DIR and SIGNOFF_TEMP must be set")
+    vdd = os.environ.get("SIGNOFF_VDD")
+    if not (header and netlist and workdir and celsius and vdd):
+        sys.exit("density: SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_TEMP "
+                 "and SIGNOFF_VDD must be set")
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     header = str(Path(header).resolve())
@@ -638,8 +757,8 @@ def main():
         if arguments.widths:
             compare_widths(header, workdir, arguments.widths, temperature)
         else:
-            unit_finger(header, workdir, temperature)
-    except (RuntimeError, ValueError, OSError) as failure:
+            unit_finger(header, workdir, temperature, float(vdd), str(Path(netlist).resolve()))
+    except (RuntimeError, ValueError, OSError, MeasureError) as failure:
         print(f"density: {failure}", file=sys.stderr)
         return 1
     return 0

@@ -327,3 +327,84 @@ def test_self_consistent_width_rejects_garbled_input():
         density.self_consistent_width([0.5, 0.5], [130.0, 110.0], 60.0)
     with pytest.raises(ValueError):
         density.self_consistent_width([0.5, 0.6], [130.0, 90.0], -60.0)
+
+
+# ----------------------------------------------------------------------------
+# LNA current spread and its noise cost
+# ----------------------------------------------------------------------------
+
+def test_relative_sigma_known_answer_in_both_orders():
+    assert density.relative_sigma([1.9e-3, 2.1e-3]) == pytest.approx(math.sqrt(0.02) / 2, rel=1e-9)
+    assert density.relative_sigma([2.1e-3, 1.9e-3]) == pytest.approx(math.sqrt(0.02) / 2, rel=1e-9)
+    assert density.relative_sigma([1.0, 1.0, 1.0]) == 0.0
+
+
+@pytest.mark.parametrize("currents", [[2e-3], [], [2e-3, math.nan], [2e-3, 0.0], [2e-3, -1.9e-3]])
+def test_relative_sigma_rejects_too_few_or_bad_currents(currents):
+    with pytest.raises(ValueError):
+        density.relative_sigma(currents)
+
+
+def test_scaled_densities_of_three_sigma():
+    low, high = density.scaled_densities(132.0, 0.11)
+    assert low == pytest.approx(132.0 * 0.67)
+    assert high == pytest.approx(132.0 * 1.33)
+
+
+@pytest.mark.parametrize("j_opt, sigma", [(132.0, 0.34), (0.0, 0.1), (132.0, math.nan), (-132.0, 0.1),
+                                          (132.0, 0.0)])
+def test_scaled_densities_reject_bad_input(j_opt, sigma):
+    with pytest.raises(ValueError):
+        density.scaled_densities(j_opt, sigma)
+
+
+def test_noise_cost_takes_the_larger_rise_on_either_side():
+    assert density.noise_cost(0.1230, 0.1262, 0.1251) == pytest.approx(0.0032)
+    assert density.noise_cost(0.1230, 0.1251, 0.1262) == pytest.approx(0.0032)
+    assert density.noise_cost(0.1230, 0.1230, 0.1230) == 0.0
+
+
+def test_noise_cost_rejects_a_density_below_the_minimum_or_nan():
+    with pytest.raises(ValueError):
+        density.noise_cost(0.1230, 0.1225, 0.1262)
+    with pytest.raises(ValueError):
+        density.noise_cost(0.1230, 0.1262, 0.1229)
+    with pytest.raises(ValueError):
+        density.noise_cost(0.1230, math.nan, 0.1262)
+
+
+def test_spread_deck_holds_every_chain_with_held_feeds():
+    text, names = density.spread_deck("mismatch.spice", "cells.spice", 1.8, 3)
+    assert names == ["lna_0", "lna_1", "lna_2"]
+    assert '.include "mismatch.spice"' in text
+    assert "IR2   vdda   rep2 1.200000e-04" in text
+    assert "IB2   ibo2 0      5.000000e-06" in text
+    assert "XOTA2 vdda 0 pd ibo2 rep2 rep2 vds2 vg2 seabias_ota" in text
+    assert "let lna_2 = i(vl2)" in text
+    assert text.count("bench_lna\n") == 3
+
+
+def fake_points(densities):
+    return lambda *arguments, **keywords: [
+        {"density": density_value, "nfmin_db": 0.12 + 0.001 * index, "residual": 1e-6}
+        for index, density_value in enumerate(densities)]
+
+
+def sweep_table():
+    gate = np.linspace(0.3, 1.5, 200)
+    drain = 1e-6 * np.exp(5 * gate)
+    return gate, drain, np.full_like(gate, 1e-15)
+
+
+def test_scaled_points_return_nfmin_in_the_order_asked(monkeypatch):
+    asked = [90.0, 132.0, 175.0]
+    monkeypatch.setattr(density, "noise_points", fake_points(asked))
+    nfmin = density.scaled_points("h", None, 300.0, sweep_table(), 190.0, asked)
+    assert nfmin == pytest.approx([0.120, 0.121, 0.122])
+
+
+def test_scaled_points_reject_a_density_that_misses_its_target(monkeypatch):
+    asked = [90.0, 132.0, 175.0]
+    monkeypatch.setattr(density, "noise_points", fake_points([90.0, 132.0 * 1.01, 175.0]))
+    with pytest.raises(RuntimeError):
+        density.scaled_points("h", None, 300.0, sweep_table(), 190.0, asked)
