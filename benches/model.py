@@ -34,15 +34,16 @@ NOISE_BAND = (1e3, 10e6)    # Hz, integrated output current noise
 
 # Comparator offset by successive approximation on every instance at once
 # The nominal search reaches 256 mV either side of zero. The mismatch search
-# reaches 32 mV either side of the nominal offset, rounded to a whole mV so
-# that both searches end on the same 0.25 mV grid. Each input is set by the
+# reaches 16 mV either side of the nominal offset (ten times the largest
+# sigma seen, with the half-width pair fault), rounded to a whole mV so that
+# both searches end on the same 0.25 mV grid. Each input is set by the
 # operating point, so the strobe comes early, and the latch has settled within
 # a few ns of the strobe's edge. An earlier strobe moves decisions within
 # 0.1 mV of a trip point, because the time steps that lead up to its edge
 # differ, so it stays at 20 ns.
 OFFSET_STEPS_MV = [128, 64, 32, 16, 8, 4, 2, 1, 0.5, 0.25]
 OFFSET_RANGE_MV = sum(OFFSET_STEPS_MV)
-SPREAD_STEPS_MV = OFFSET_STEPS_MV[3:]
+SPREAD_STEPS_MV = OFFSET_STEPS_MV[4:]
 SPREAD_RANGE_MV = sum(SPREAD_STEPS_MV)
 STROBE_AT = 20e-9
 STROBE_WIDTH = 40e-9

@@ -337,7 +337,8 @@ def test_spread_search_starts_at_its_centre_with_fine_steps():
     assert "let x0 = -0.086\n" in control
     assert control.count("\ntran ") == len(bench.SPREAD_STEPS_MV)
     first = control.index("meas tran d2 find v(cmp2)")
-    assert control[first:first + 200].splitlines()[2] == "let x2 = x2 - 0.016"
+    assert control[first:first + 200].splitlines()[2] == f"let x2 = x2 - {bench.SPREAD_STEPS_MV[0] * 1e-3:g}"
+    assert bench.SPREAD_STEPS_MV[0] == 8
 
 
 def test_spread_centre_rounds_to_a_whole_millivolt_in_both_signs():
