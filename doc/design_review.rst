@@ -5,7 +5,7 @@ seabias design review
 1. Findings
 ===========
 
-The plan was reviewed against the specification before design work, by hand calculation with concrete failing cases. A second reading of the plan added the cases G1 to G3, and reviews of the first cut, of the revised plan and of the model, logic and density work added R11 to R30. A review with planted slips and the sweep of the crossings added R40 and R42 to R46. The table below gives each finding, its severity, the fix or the reason for none, and the bench that covers it. Unless a row says otherwise, its figures come from `signoff run signoff/seabias.toml` with the reference, the DAC and the mirror extracted from their layouts and the comparator and OTA as schematic.
+The plan was reviewed against the specification before design work, by hand calculation with concrete failing cases. A second reading of the plan added the cases G1 to G3, and reviews of the first cut, of the revised plan and of the model, logic and density work added R11 to R30. A review of the extracted core added R31 to R35, and a review with planted slips and the sweep of the crossings added R40 to R46. The table below gives each finding, its severity, the fix or the reason for none, and the bench that covers it. Unless a row says otherwise, its figures come from `signoff run signoff/seabias.toml` with the reference, the DAC and the mirror extracted from their layouts and the comparator and OTA as schematic.
 
 .. list-table::
    :header-rows: 1
@@ -182,11 +182,41 @@ The plan was reviewed against the specification before design work, by hand calc
      - low
      - The redundant terms are removed.
      - sar_bench (restart group) and the calibrate_pd bench.
+   * - R31
+     - The wake bench's 40 us of power-down left the floating VDDI and the gate lines tied to it warm. From the operating point with PD high, ICAL settled in 2.02 us at ss_cold and IOUT1 to IOUT4 overshot by 17.5% at ff_hot, because the sum line VS restarted from wherever leakage had left it. After 40 us of power-down the LNA then settled in 1.86 us and the outputs in 1.48 us at ss_cold, because the replica's drain started below VSSA.
+     - high
+     - PD grounds VP and VS, so every wake-up starts from one state. The reference's PMOS units have a quarter of their gate area at the same W/L. A booster on the mirror's gate line sinks about twice I_R until a small copy of a unit carries I_R / 10. The OTA holds the replica's drain at VDDA in power-down. The attempts that were not kept are in the failure notes (reference 1.8, OTA 4.12, mirror 9.1 and 9.2).
+     - wake bench from the operating point with PD high at the calibrated code (row wake_settling), wake_short after 40 us of power-down (row wake_short_settling), and the rows wake_outputs_settling, wake_outputs_overshoot and their wake_short twins at the CI corners: ICAL 1.62, 1.76 and 1.51 us from the sleep state at tt, ss_cold and ff_hot, IOUT1 to IOUT4 0.94 us at most with 3.2% of overshoot at most.
+   * - R32
+     - With its input pair at 200 um2 each, the comparator's offset sigma read 1.38 to 1.41 mV on the model bench against the 1 mV budget.
+     - medium
+     - The pair is 450 um2 each at the same W/L (w=60, l=7.5). That alone left 1.13 to 1.17 mV, because the latch's inputs added about 0.8 mV, so they grew from 2 to 8 um2.
+     - model bench, row comparator_offset_sigma at 1 mV: 0.94, 0.96 and 0.94 mV at tt, ss_cold and ff_hot. comparator bench, row comparator_headroom: 0.22 V at ss_cold.
+   * - R33
+     - The DAC's bench held its output at VDDA - 1.2 V, the mirror input's level at tt, at every corner.
+     - medium
+     - The DAC drives the real mirror input, biased by the reference as in the chain. Its output then sits at 0.30 to 0.37 V at ss_cold and 0.82 to 0.91 V at ff_hot.
+     - dac bench, rows dac_window (whole chain) and dac_step_error (seabias_dac, 16 samples): the window read 2.303, 2.302 and 2.304 against 2.312 at all three corners before.
+   * - R34
+     - The mirror's rows ran at midscale, so at ss_cold they judged 17.6 uA where the part runs 20 uA.
+     - medium
+     - The mirror bench finds the calibrated code in the same bench (benches/search.sp) and takes its figures from an operating point there.
+     - mirror bench, rows mirror_saturation, mirror_ical_systematic and output_mismatch: 60.7 mV of margin at ss_cold at code 45 against 78.1 mV at midscale, 10.7 mV above its limit.
+   * - R35
+     - ip/seabias_ref.sp called the bias copies I_R / 2 and MN1's branch 5 uA.
+     - low
+     - The comments give I_R / 4 (5 uA) and 2 uA.
+     - reading of the file.
    * - R40
      - The Miller capacitor did not set the loop's margin. At a tenth of its area every row passed (54.3 against 52.9 deg at ss_cold), and its comment claimed 60 deg.
      - medium
      - The compensation is sized from the loop's poles and zeros (seabias gate-line loop, section 4), and the row ota_unity_gain holds the crossover in the band of 1.5 to 7.5 MHz that the analysis gives. The planted fault ota_miller_tenth draws the capacitor at a tenth of its area.
      - ota bench. With the fault the crossover reads 8.5 to 10.9 MHz and the margin 25 to 31 deg at the CI corners, and ota_unity_gain fails.
+   * - R41
+     - Two sites of the DAC array exchanged so that bit 0 left the centre still passed LVS and every row, because the netlist is unchanged and the kit's mismatch has no gradient.
+     - medium
+     - layout/arrangement.py reads the drawn GDS of the reference, the DAC and the mirror and checks them against their schematics: every DAC group's centroid and point symmetry, bit 0 at the centre site with the half cell either side, one unit shape and the ring of dummies; the mirror's row order, input block, cascode order and end dummies; the reference's 3 x 3 array with MN1 at the centre, its PMOS row with dummies and its strips. The planted case dac_bit0_off_centre moves bit 0 to site (1, -1).
+     - tests/test_arrangement.py (``make pytest``): every centroid within 1e-13 um of the centre on the drawn GDS. With the planted case bit 0 reads 18.47 um off centre and the check fails, while LVS of seabias_dac still matches (230 devices).
    * - R42
      - VDSENSE at 0.30 V put the LNA's finger in triode, and at ss, 1.62 V, 85 C, R low the loop's gain fell to -1 dB with the replica's drain 40 to 160 mV off, while VG reached 1.46 V and the output device left saturation. At the top of VDSENSE the margin was under 55 deg at 19 of 40 crossings.
      - high

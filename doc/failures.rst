@@ -28,6 +28,9 @@ Each failure below was met in a simulation of the schematic, or of the extracted
 1.7 pd_core switch tied to VSSA through the substrate only
    LVS refused the drawn reference because the switches' p-tap strip had no metal path to ground. The strip now runs into the ring.
 
+1.8 Slow restart from the sleep state at ss_cold
+   From the operating point with PD high, ICAL settled in 2.02 us at ss_cold (wake bench, extracted core). The floating VDDI had leaked to 1.35 V there and held the sum line VS at 1.11 V, so the sum mirror restarted weak, and VS (twelve units of 20 by 4 um, about 8 pF) was pulled down by 5 uA. At ff_hot VDDI had leaked to 0.5 V instead, the sum mirror restarted hard, IR overshot and IOUT1 to IOUT4 overshot by 17.5%. PD now grounds VP and VS, so every wake-up starts from one state, and the PMOS units are two fingers of 5 by 2 um at the same W/L, a quarter of the gate area. ICAL then settled in 1.86 us at ss_cold and the overshoot fell under 1%.
+
 2. Trim DAC
 ===========
 
@@ -48,6 +51,9 @@ Each failure below was met in a simulation of the schematic, or of the extracted
 
 3.3 Power-down leakage of 378 nA at ff_hot
    Minimum-length latch and logic gates, and then a low-Vt tail (20 nA), leaked with PD high. The latch and its logic are fed through a header that PD turns off, and the tail and its bias diode are standard devices. The block now leaks 0.6 nA.
+
+3.4 Offset sigma of 1.13 to 1.17 mV with the input pair at twice its area
+   The latch's input pair (2 um2) added about 0.8 mV referred to the input, as much as the old input pair. The latch inputs are now 8 um2, and the offset sigma is 0.94 to 0.96 mV at the three corners (model bench).
 
 4. Gate-line OTA
 ================
@@ -84,6 +90,9 @@ Each failure below was met in a simulation of the schematic, or of the extracted
 
 4.11 Wake-up of 1.97 us at ss_cold after the loop's redesign
    The larger Miller capacitor and input pair slowed the slew of VG after power-down, and the LNA current settled in 1.97 us against 2 us. The start-up follower XMSF is 4/0.5 instead of 1/1, so it lifts VG further before the loop takes over, and the wake-up takes 1.93 us. It is off in regulation, since VG stays above the replica's drain.
+
+4.12 IOUT1 to IOUT4 settled in 1.48 us after 40 us of power-down at ss_cold
+   Grounding VG at power-down pulls the replica's drain below VSSA through XCC, so after a short power-down the start-up follower could not lift VG until I_REP had charged that node, and the LNA settled in 1.86 us. Its late slew disturbed the mirror's gate line through the replica units and held IOUT1 to IOUT4 3% high until 1.48 us. XMPU holds the replica's drain at VDDA in power-down, and the outputs settled in 0.85 us.
 
 5. Benches
 ==========
@@ -142,6 +151,12 @@ Each failure below was met in a simulation of the schematic, or of the extracted
 7.5 Contact cuts missing under bottom heads
    The cut array was given an upside-down box for heads below a row and drew no cuts. The cut function sorts its coordinates.
 
+7.6 Reference row narrowed out of its port and n-tap
+   With the PMOS fingers at 5 by 2 um the row no longer reached the VDDI trunk at x = 5 um, the IR port or the island's VDDA trunk, and LVS found VDDI and the island's n-well floating. The trunk and the port now sit on the row, and the row's n-tap runs on to the island's trunk. Its drain trunks clashed with the channel trunks at most offsets of the row, so the row's position is a constant chosen clear of them.
+
+7.7 Booster nets shorted to VDDA through spilled stripes
+   Rows of 0.42 um fingers spill their buses below the diffusion, and the met1 stripes reached the n-tap under the booster's inverter. LVS found SN and BG on VDDA. The inverter and pull-up are 1 um wide, which holds their buses over the diffusion.
+
 
 8. Model
 ========
@@ -154,3 +169,16 @@ Each failure below was met in a simulation of the schematic, or of the extracted
 
 8.3 Offset search stuck at the end of its range
    ngspice's ``reset`` restores every source that ``alter`` changed, so each trial of the comparator offset search saw the same input and the search walked to its end. The trials run without ``reset``.
+
+8.4 Offset decisions moved by the strobe time and the solver
+   A strobe at 5 ns, or KLU in the transient decks, moved decisions within 0.1 mV of a trip point by one grid step. The strobe stays at 20 ns, and KLU is used for operating points only.
+
+
+9. Mirror
+=========
+
+9.1 Gate line precharged by charge sharing
+   The wake-up of ICAL at ss_cold waits for the mirror's gate line IT to slew from VDDA to its level on the DAC's current alone. A 5 pF capacitor charged to VDDA in power-down and shared onto IR at wake-up cut ICAL's settling at ss_cold from 1.92 to 1.83 us, but at ff_hot IR overshot and IOUT1 to IOUT4 overshot by 15.5%. A 6 pF capacitor grounded in power-down and shared onto IT slowed ss_cold to 2.09 us, because it stays on the gate line. Neither was kept (experiments on the extracted netlist, wake bench).
+
+9.2 Booster without a current limit
+   A booster that sank IT through a switch alone, until a quarter-size copy of a unit carried I_R / 20, cut ICAL's settling at ss_cold to 1.50 us but overshot IOUT1 to IOUT4 by 37% at ff_hot, where the switch is strong and the comparison node slow. The booster now sinks through XBL, whose gate sits on IR, so its current follows I_R at every corner, and the comparison is I_R / 10 against a copy that settles at I_T / 4. ICAL settles in 1.76 us at ss_cold and the outputs overshoot by 3.2% at most (wake bench, extracted core).
