@@ -53,6 +53,7 @@ SOURCES = {
     "supply":         (CHAIN,                                       "schematic"),
     "powerdown":      (CHAIN,                                       "schematic"),
     "wake":           (CHAIN,                                       "schematic"),
+    "wake_short":     (CHAIN,                                       "schematic"),
     "model":          ("model",                                     "schematic"),
     "sar_bench":      ("RTL",                                       "configured"),
     "sar_reset":      ("RTL",                                       "configured"),
@@ -694,15 +695,14 @@ def calibration_plot(path, vdd, run):
     return png(figure)
 
 
-WAKE_BEFORE = 0.5e-6
+WAKE_BEFORE = 0.2e-6
 WAKE_AFTER  = 3.5e-6
 
 
 def wake_trace(path, vdd):
     names = ["v(pd)", "v(ical)", *OUTPUTS, "i(viln)"]
     time, record = read_wrdata(path, names)
-    sleep = first_crossing(time, record["v(pd)"], vdd / 2)
-    wake_up = first_crossing(time, record["v(pd)"], vdd / 2, rising=False, after=sleep)
+    wake_up = first_crossing(time, record["v(pd)"], vdd / 2, rising=False)
     if time[-1] < wake_up + WAKE_AFTER:
         raise DatasheetError(f"{path}: the record ends {(time[-1] - wake_up) * 1e6:.2f} us after "
                              f"PD falls, before the plotted span")
@@ -732,7 +732,7 @@ def wakeup_plot(paths, vdds, run):
         axis.axvline(0, color="black", linestyle=":", linewidth=0.8)
         axis.grid(True, alpha=0.3)
         axis.legend(loc="lower right", ncol=2)
-    upper.set_title(caption("Wake-up after 40 us of power-down, retained code", run))
+    upper.set_title(caption("Wake-up from the sleep state, retained code", run))
     return png(figure)
 
 

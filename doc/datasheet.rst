@@ -42,9 +42,9 @@ The blocks and their functions are listed in the table below.
    * - comparator
      - Low-Vt PMOS preamplifier, StrongARM latch and set-reset output, fired by STROBE.
    * - gate-line OTA
-     - Low-Vt PMOS-input symmetric first stage with cascoded NMOS mirrors, the replica (M = 2 unit fingers) as its second stage, a 3.2 pF Miller capacitor behind a 12 kohm nulling resistor, and a VG start-up follower.
+     - Low-Vt PMOS-input symmetric first stage with cascoded NMOS mirrors, the replica (M = 2 unit fingers) as its second stage, a 3.2 pF Miller capacitor behind a 12 kohm nulling resistor, a VG start-up follower, and the replica's drain held at VDDA in power-down.
    * - mirror
-     - Low-voltage PMOS cascode with twelve 20 uA units (input, ICAL, six for I_REP, IOUT1 to IOUT4) and a wake-up clamp on its gate line.
+     - Low-voltage PMOS cascode with twelve 20 uA units (input, ICAL, six for I_REP, IOUT1 to IOUT4), a wake-up clamp and a wake-up slew booster on its gate line.
    * - SAR logic
      - Successive-approximation search, code register, restart flag and strobe, in SystemVerilog.
 
@@ -166,12 +166,14 @@ The search keeps the largest code whose current lies below the target, and HALF,
 
    Code on B0 to B5 and ICAL during a cold-boot calibration at tt, with the clock at 1 MHz through 1 kohm (calibrate bench, extracted core, OTA and comparator schematic).
 
-While PD is high every analog block is off, VG is grounded and the code is held. The LNA's drain drifts up through its cascode meanwhile, so a wake-up starts from a drifted drain (row wake_drain_drift). When PD falls, a source follower from the replica drain to VG charges the gate line until the loop takes over. The settling time is taken on the LNA current, ICAL and IOUT1 to IOUT4, each against its own settled value before the power-down at the same code. In the run of section 4 (wake bench, extracted core, OTA and comparator schematic) ICAL settled last at tt and ff_hot, because the off-chip 25 kohm and 10 pF alone take 1.15 us to settle to 1%. At ss_cold the LNA current settled last, at 1.93 us, because VG must climb to 1.33 V there.
+While PD is high every analog block is off, VG is grounded and the code is held. The reference's PMOS gates are grounded, so its switched rail VDDI empties through them, and the mirror's gate lines and the replica's drain are held at VDDA. A wake-up therefore starts from nearly the same state after any length of sleep. The wake bench therefore starts its transient from the operating point with PD high, which is the state of a long sleep, at the code that the calibration search finds at that corner. The wake_short bench times the wake-up after 40 us of power-down inside a calibrated run with the logic, and it also shows that the code is retained. The LNA's drain drifts up through its cascode during a power-down (row wake_drain_drift).
+
+When PD falls, the reference restarts with its mirror on, and a booster pulls the mirror's gate line down with about twice I_R until a small copy of a unit carries I_R / 10, after which the DAC's own current finishes the step. A source follower from the replica drain to VG charges the gate line until the loop takes over. The settling time is taken on the LNA current, ICAL and IOUT1 to IOUT4, each against its own settled value at the same code. ICAL settles last at every corner, because the off-chip 25 kohm and 10 pF alone take 1.15 us to settle to 1%. The settling times and overshoots are the wake rows of section 4. The design target is 1.8 us for every output and 1.2 us for IOUT1 to IOUT4 with under 5% overshoot, and the rows wake_outputs_settling and wake_outputs_overshoot hold the latter two from both states.
 
 .. figure:: wakeup.png
    :width: 600px
 
-   LNA current, IOUT1 to IOUT4 and ICAL after 40 us of power-down at tt and ss_cold, timed from PD falling (wake bench, extracted core, OTA and comparator schematic).
+   LNA current, IOUT1 to IOUT4 and ICAL from the sleep state at tt and ss_cold, timed from PD falling (wake bench, extracted core, OTA and comparator schematic).
 
 7. Gate-line loop
 =================
@@ -269,15 +271,17 @@ The model bench prints the figures below, and section 4 holds their values.
    * - drift_pct
      - worst drift of the trimmed ICAL from 0 to 85 C, with the code found at 27 C (row temperature_drift)
    * - yield_pct
-     - share of draws with ICAL, IOUT1 to IOUT4 and the LNA current all within 4% (row calibration_yield)
-   * - yield_outputs_pct, yield_lna_pct
-     - the same for ICAL and IOUT1 to IOUT4 alone, and for the LNA current alone
+     - share of draws with ICAL and IOUT1 to IOUT4 within 4% and SAT low, which is what the calibration controls (rows calibration_yield and calibration_yield_outputs)
+   * - lna_yield_4pct, lna_yield_10pct
+     - share of draws with the LNA current within 4% and within 10% of its target, reported apart (rows calibration_yield_lna and calibration_yield_lna_wide)
+   * - offset_sigma_mv
+     - comparator offset sigma over 24 instances with mismatch (row comparator_offset_sigma, at most 1 mV)
    * - iout_noise_na, vg_noise_uv
      - IOUT1's current noise and VG's voltage noise from 1 kHz to 10 MHz
 
 ngspice has no periodic noise analysis, so the noise figures come from .noise at the operating point with the code held and the comparator idle. They are an estimate for the clocked chain.
 
-The LNA current is held to the replica's own mismatch, which the trim cannot remove. Its yield is therefore low, and the outputs' yield is the figure that the trim sets. The histogram below shows the trimmed currents over the draws at tt.
+The LNA current is held to the replica's own mismatch, which the trim cannot remove. Its yield is therefore low, and the outputs' yield is the figure that the trim sets. The density bench measures the LNA current's sigma over 40 gate-line chains with mismatch (13.7% at tt) and reads NFmin at J_opt scaled by one minus and one plus three sigma. The larger rise over NFmin at J_opt is the noise cost of the replica's mismatch, 0.0044 dB at tt (rows lna_current_sigma and lna_noise_cost). The histogram below shows the trimmed currents over the draws at tt.
 
 .. figure:: trim_histogram.png
    :width: 600px
@@ -287,7 +291,7 @@ The LNA current is held to the replica's own mismatch, which the trim cannot rem
 10. Layout
 ==========
 
-The reference, the trim DAC and the mirror are drawn with klayout.db from the kit's layer rules (``make layout``). Each block passes the kit's KLayout DRC deck and Magic's full rules with no error and matches its schematic in LVS, in its own analog sign-off configuration. The sizes of the drawn blocks are given in the table below.
+The reference, the trim DAC and the mirror are drawn with klayout.db from the kit's layer rules (``make layout``). Each block passes the kit's KLayout DRC deck and Magic's full rules with no error and matches its schematic in LVS, in its own analog sign-off configuration. LVS cannot see a matched arrangement, so layout/arrangement.py reads the drawn GDS back and checks each claim of the table below against the schematics, and a test of ``make pytest`` fails on a planted exchange of two DAC sites that moves bit 0 off the centre. The sizes of the drawn blocks are given in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -303,8 +307,8 @@ The reference, the trim DAC and the mirror are drawn with klayout.db from the ki
      - 127.2 x 164.4 um
      - The 193 units in one common-centroid array inside a ring of dummies, bit 0 at the centre with the half cell either side, VSSA tap columns through the array
    * - seabias_mirror
-     - 81.1 x 54.5 um
-     - The twelve units in one row with ICAL and IOUT1 to IOUT4 beside the input and a dummy at each end, the cascodes in a second row in the same order
+     - 81.1 x 56.0 um
+     - The twelve units in one row with ICAL and IOUT1 to IOUT4 beside the input and a dummy at each end, the cascodes in a second row in the same order, the wake-up booster under the routing channel
 
 .. figure:: seabias_ref_layout.png
    :width: 600px
@@ -327,8 +331,8 @@ The reference, the trim DAC and the mirror are drawn with klayout.db from the ki
 Rows that are not met, and parts of the specification that are not built, are listed with their reasons in signoff/pending, and CI prints that list at the end of every run. The points below are met or reported but fall short of a design target, or are left out of a figure.
 
 * The mirror was sized for an output-to-output sigma of 0.75% at ss_cold, half the limit. Its 30-sample runs read 0.81% to 0.88% there.
-* The comparator's offset sigma is about 1.4 mV against its 1 mV budget (model bench, 24 instances). The trimmed current stays inside the window, and the model's yield of the outputs is 100% at every corner.
-* The LNA current is held only to the replica's own mismatch. Its sigma is about 11% (model bench), so about a quarter of parts have it within 4%. It is reported and not judged.
+* The comparator's offset sigma is 0.94 to 0.96 mV (model bench, 24 instances), within 5% of its 1 mV row at ss_cold.
+* The LNA current is held only to the replica's own mismatch. Its sigma is about 14% (density bench, 40 chains at tt), so about a quarter of parts have it within 4% and about half within 10%. It is reported and not judged, and its noise cost at three sigma is 0.0044 dB.
 * J_opt contains no induced gate noise, because the kit's model has none in ngspice, and the poly neck between the finger and its contact head is left out of the gate resistance.
 * The SAR's flow shares one nominal set of extracted parasitics between its slow and fast corners.
 * The noise figures are .noise estimates at a held code, because ngspice has no periodic noise analysis.

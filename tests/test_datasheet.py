@@ -411,7 +411,8 @@ def test_code_trace_weighs_b0_as_the_least_bit():
 
 def test_wake_trace_is_timed_from_pd_falling():
     trace = datasheet.wake_trace(SPEC / "wake" / "tt" / "wake.txt", 1.8)
-    assert trace["time"][0] == pytest.approx(-0.5, abs=1e-9)
+    # the case's first point inside the 0.2 us before PD falls is 10 ns before it
+    assert trace["time"][0] == pytest.approx(-0.01, abs=1e-9)
     assert trace["time"][-1] == pytest.approx(1.5, abs=1e-9)
     assert trace["ilna"][-1] == pytest.approx(1.91)
     assert trace["iout1"][-1] == pytest.approx(20.0)
