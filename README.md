@@ -28,7 +28,7 @@ The blocks are one SPICE subcircuit each, listed in the table below.
 | trim DAC | ip/seabias_dac.sp | I_T = I_R (48 + code + HALF/2) / 80, 193 unit devices of 16 um2 and a half cell |
 | comparator | ip/seabias_cmp.sp | low-Vt PMOS preamplifier, StrongARM latch, set-reset output |
 | gate-line OTA | ip/seabias_ota.sp | low-Vt PMOS-input symmetric first stage with cascoded NMOS mirrors, replica of M = 2 unit fingers as second stage, 3.2 pF Miller capacitor with a 12 kohm nulling resistor, VG start-up follower |
-| mirror | ip/seabias_mirror.sp | low-voltage PMOS cascode, twelve 20 uA units of two fingers (input, ICAL, six for I_REP, IOUT1 to IOUT4), wake-up clamp of its gate line |
+| mirror | ip/seabias_mirror.sp | low-voltage PMOS cascode, twelve 20 uA units of two fingers (input, ICAL, six for I_REP, IOUT1 to IOUT4), wake-up clamp and slew booster of its gate line |
 | SAR logic | rtl/seabias_sar.sv | search, code register, restart flag and strobe, run in ngspice through d_cosim and Verilator |
 | top | ip/seabias.sp | seabias_core (analog blocks) and seabias (core and logic) |
 | layout | layout/seabias_core.py | klayout.db drawing of seabias_ref, seabias_dac and seabias_mirror into build/gds |
@@ -160,7 +160,7 @@ The gate line is a two-stage Miller loop whose second stage is the replica. It i
 
 Every bench was also run at the crossings of process, supply, temperature and passives (`make crossings`, outside CI, 300 runs in 29 minutes on commit a0fd968), the loops, the start-up and the wake-up at all 40, and every row was met there. The least margins were the gate-line loop's 59.4 deg at ss, 1.98 V, 85 C, R low, and the wake-up's 1.93 us at ss_cold. The seabias corner crossings document gives the figures.
 
-Five planted faults are listed as [[fault]] entries, and each is caught in CI. They are a DAC unit whose drain is left off its bus in the layout (LVS of seabias_dac), the reference's start-up injector removed from schematic and layout (reference_startup), one device of the comparator's input pair at half width (calibration_yield_outputs; in the fault run of the model bench the offset that the model reads is -86 mV at tt, the model's code moves from 32 to 18 with the transistors', and the outputs' yield falls to 0), HALF never set by the logic (logic_bench), and the gate-line OTA's Miller capacitor at a tenth of its area (ota_unity_gain; the loop crosses unity at 8.5 to 10.9 MHz).
+Five planted faults are listed as [[fault]] entries, and each is caught in CI. They are a DAC unit whose drain is left off its bus in the layout (LVS of seabias_dac), the reference's start-up injector removed from schematic and layout (reference_startup), one device of the comparator's input pair at half width (calibration_yield_outputs; in a run of the model bench on a patched copy the offset reads -86.25 mV at tt, the model's code moves from 32 to 18 with the transistors', and the outputs' yield falls to 0), HALF never set by the logic (logic_bench), and the gate-line OTA's Miller capacitor at a tenth of its area (ota_unity_gain; the loop crosses unity at 8.5 to 10.9 MHz). A sixth, two sites of the DAC array exchanged so that bit 0 leaves the centre, passes LVS and every row, so tests/test_arrangement.py applies it to a copy of the layout script and checks that the arrangement check of the drawn GDS (layout/arrangement.py) refuses it.
 
 The whole CI run (`.ci/run` on a clean clone with an empty HOME and the shared folder beside it, 8 cores, commit 727d160) took 1355 s and ended SIGNOFF PASS on all five configurations. Of that, the spec check of signoff/seabias.toml took 733 s, its planted faults 295 s, the spec check of signoff/seabias_dac.toml 183 s and that of signoff/seabias_loop.toml 95 s.
 
