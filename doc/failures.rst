@@ -182,3 +182,6 @@ Each failure below was met in a simulation of the schematic, or of the extracted
 
 9.2 Booster without a current limit
    A booster that sank IT through a switch alone, until a quarter-size copy of a unit carried I_R / 20, cut ICAL's settling at ss_cold to 1.50 us but overshot IOUT1 to IOUT4 by 37% at ff_hot, where the switch is strong and the comparison node slow. The booster now sinks through XBL, whose gate sits on IR, so its current follows I_R at every corner, and the comparison is I_R / 10 against a copy that settles at I_T / 4. ICAL settles in 1.76 us at ss_cold and the outputs overshoot by 3.2% at most (wake bench, extracted core).
+
+9.3 Wake-up of 1.84 us at fs, 1.62 V, -40 C, R high
+   With the booster in place ICAL still settled in 1.80 to 1.84 us at six of the 40 crossings, all at 1.62 V with R high, where I_R is least and every slew current of the chain follows it (sweep of the corner crossings, extracted core). A booster at W/L 45 instead of 27 gave 1.79 us at ss_cold (against 1.76) and 1.81 us at fs, 1.62 V, -40 C, R high, with 3.4% of overshoot on IOUT1 to IOUT4, so it was not kept. What remains is the reference's restart and the approach of IR to its level, where the DAC's current is exponential in IR at -40 C, ahead of the 1.15 us of the board pole.
