@@ -4,12 +4,12 @@ seabias corner crossings
 
 The CI corners pair slow process with cold and low supply, and fast process with hot and high supply. The benches were also run at the crossings of the specified range with `make crossings` (benches/crossings.py). It runs ``signoff sim`` on crossings/seabias_crossings.toml with no mismatch, on the reference, the trim DAC and the mirror extracted from their layouts and the comparator and the OTA as schematic. Each process (tt, ss, ff, sf, fs) has a corner with R and C low and one with R and C high in that configuration, and the supply and temperature are moved to 1.62 or 1.98 V and -40 or 85 C.
 
-The loops, the start-up and the wake-up (ota, refloop, startup and wake) run at all 40 crossings. The other benches run at 20: each process at the two pairings of supply and temperature that the CI corners leave out (1.98 V with -40 C and R low, 1.62 V with 85 C and R high), and at the CI pairings with the passives crossed (1.62 V with -40 C and R low, 1.98 V with 85 C and R high).
+The loops, the start-up and the wake-up (ota, refloop, startup, wake and wake_short) run at all 40 crossings. The other benches run at 20: each process at the two pairings of supply and temperature that the CI corners leave out (1.98 V with -40 C and R low, 1.62 V with 85 C and R high), and at the CI pairings with the passives crossed (1.62 V with -40 C and R low, 1.98 V with 85 C and R high).
 
 1. Run
 ======
 
-The sweep recorded here ran on commit a0fd968 of main (the gate-line OTA with its nulling resistor), 300 runs on 8 cores in 29 minutes. Every row was met at every crossing: 700 rows met, none missed, 120 reported rows printed and no run failed. The mismatch rows (trim, the DAC's step error, output mismatch, the comparator's offset) were not run at the crossings. The gate-line loop's mismatch is run at its limiting crossing by signoff/seabias_loop.toml and by ``make loop-samples``.
+The sweep recorded here ran on commit f457010 of main (the wake-up from the sleep state with the slew booster), 340 runs on 8 cores in 44 minutes, with two other ngspice runs sharing the machine. 898 rows were met, 2 were missed, 160 reported rows were printed and no run failed. The two misses are active_current at fs and at ss, 1.98 V, -40 C, R low (306.5 and 303.1 uA), a row that the specification states that row at the typical corner only (250.3 uA at tt). The mismatch rows (trim, the DAC's step error, output mismatch, the comparator's offset sigma) were not run at the crossings. The gate-line loop's mismatch is run at its limiting crossing by signoff/seabias_loop.toml and by ``make loop-samples``. The benches' later changes that only shorten their runs (trim, saturation, power-down and the PD pulse) were not in this sweep.
 
 2. Rows
 =======
@@ -25,8 +25,8 @@ The table below gives each gating row's worst figure over its crossings and the 
      - Crossing
    * - bias_corners (calibrate)
      - at most 4%
-     - 1.11%
-     - ff, 1.62 V, 85 C, R high
+     - 1.22%
+     - ff, 1.62 V, -40 C, R low
    * - calibration_cycles (calibrate)
      - at most 80
      - 31
@@ -37,47 +37,47 @@ The table below gives each gating row's worst figure over its crossings and the 
      - every one
    * - comparator_headroom (comparator)
      - at least 0.15 V
-     - 0.169 V
+     - 0.164 V
      - sf, 1.62 V, -40 C, R low
    * - dac_window (dac)
      - at least 2.25
-     - 2.31
-     - every one
+     - 2.30
+     - sf, 1.62 V, -40 C, R low
    * - mirror_ical_systematic (mirror)
      - -0.2% to 0.2%
-     - 0.060%
-     - ss, 1.98 V, 85 C, R high
+     - 0.059%
+     - ss, 1.98 V, -40 C, R low
    * - mirror_saturation (mirror)
      - at least 0.05 V
-     - 0.075 V
-     - sf, 1.62 V, -40 C, R low
+     - 0.084 V
+     - sf, 1.62 V, 85 C, R high
    * - ota_phase_margin and ota_margin_calibrated (ota)
      - at least 45 and 55 deg
-     - 59.4 deg
+     - 59.2 deg
      - ss, 1.98 V, 85 C, R low
    * - ota_margin_midscale (ota)
      - at least 45 deg
-     - 61.0 deg
+     - 61.1 deg
      - ss, 1.98 V, 85 C, R low
    * - ota_replica_offset (ota)
      - -10 to 10 mV
-     - 2.37 mV
+     - 2.36 mV
      - ss, 1.62 V, -40 C, R high
    * - ota_loop_gain (ota)
      - at least 0 dB over 90 A2
-     - 3.95 dB
+     - 4.17 dB
      - fs, 1.62 V, 85 C, R low
    * - ota_unity_gain (ota)
      - 1.5 to 7.5 MHz
-     - 1.82 MHz
+     - 1.85 MHz
      - ss, 1.62 V, 85 C, R high
    * - ota_lna_drain (ota)
      - at least 0 V
      - 0.032 V
-     - ss, 1.62 V, -40 C, R high
+     - ss, 1.62 V, -40 C, R low
    * - pd_gate_line (powerdown)
      - at most 10 mV
-     - 0.28 mV
+     - 0.0016 mV
      - fs, 1.62 V, 85 C, R high
    * - pd_comparator_gated (powerdown)
      - 0
@@ -85,7 +85,7 @@ The table below gives each gating row's worst figure over its crossings and the 
      - every one
    * - reference_loop_margin (refloop)
      - at least 45 deg
-     - 63.6 deg
+     - 57.0 deg
      - ss, 1.98 V, 85 C, R high
    * - reference_startup (startup)
      - 1
@@ -93,22 +93,48 @@ The table below gives each gating row's worst figure over its crossings and the 
      - every one
    * - active_current (supply)
      - at most 300 uA
-     - 292.6 uA
+     - 306.5 uA, missed at 2 of 20
      - fs, 1.98 V, -40 C, R low
    * - powerdown_current (supply)
      - at most 100 nA
-     - 4.9 nA
-     - fs, 1.62 V, 85 C, R high
-   * - wake_settling (wake)
+     - 3.7 nA
+     - sf, 1.98 V, 85 C, R high
+   * - wake_settling (wake, from the sleep state)
      - at most 2 us
-     - 1.93 us
+     - 1.84 us
+     - fs, 1.62 V, -40 C, R high
+   * - wake_outputs_settling (wake)
+     - at most 1.2 us
+     - 0.94 us
      - ss, 1.62 V, -40 C, R high
-   * - pd_code_retained (wake)
+   * - wake_outputs_overshoot (wake)
+     - at most 5%
+     - 3.19%
+     - ss, 1.62 V, -40 C, R high
+   * - wake_short_settling (wake_short)
+     - at most 2 us
+     - 1.85 us
+     - fs, 1.62 V, -40 C, R high
+   * - wake_short_outputs_settling (wake_short)
+     - at most 1.2 us
+     - 0.94 us
+     - ss, 1.62 V, -40 C, R high
+   * - wake_short_outputs_overshoot (wake_short)
+     - at most 5%
+     - 2.92%
+     - ss, 1.62 V, -40 C, R high
+   * - pd_code_retained (wake_short)
      - 0
      - 0
      - every one
 
-The reported rows ranged as follows: I_R from 16.7 uA (sf, 1.62 V, 85 C, R high) to 24.5 uA (fs, 1.98 V, -40 C, R low), inside the DAC's reach of 14.4 to 33.3 uA at midscale; the comparator's offset with no mismatch from -0.10 to 0.30 mV; the LNA's drain when PD falls from 0.90 to 1.19 V.
+The design target for the wake-up is 1.8 us for every output. It is met at 34 of the 40 crossings. The six that miss are all at 1.62 V with R high, where I_R is least and every slew of the chain follows it, and the worst is 1.84 us from the sleep state (1.85 us after 40 us of power-down) at fs, 1.62 V, -40 C, R high. ICAL settles last there, 1.15 us of which is its board pole. The attempts to close the rest are in the failure notes (reference 1.8, mirror 9.1 to 9.3).
+
+The active current rose from 292.6 uA in the previous sweep to 306.5 uA at its worst crossing, because the reference's restart change raised I_R by about 4% and with it every bias copy, and the booster's comparison draws I_R / 10. The comparator, which draws 20 to 30 uA of it, stays on after DONE until its mode is built.
+
+The reported rows ranged as follows: I_R from 17.2 uA (sf, 1.62 V, 85 C, R high) to 25.4 uA (fs, 1.98 V, -40 C, R low), inside the DAC's reach of 14.4 to 33.3 uA at midscale; the comparator's offset with no mismatch from -3.60 mV (tt, 1.98 V, -40 C, R low) to 0.10 mV; the LNA's drain when PD falls from 0.90 to 1.19 V, and the LNA current's overshoot on wake-up from 4.6 to 9.4%.
+
+The section below keeps the loop's tables of the sweep on commit a0fd968, before this change. The loop has since gained only a power-down switch on the replica's drain, and its bias follows the slightly larger I_R. The new sweep's loop rows in the table above agree with those tables within 0.2 deg, 0.25 dB and 0.03 MHz.
 
 3. Gate-line loop
 =================
