@@ -15,21 +15,32 @@ ROOT = Path(__file__).resolve().parents[1]
 BITS = 6
 OUTPUTS = 4
 MIDSCALE = 1 << (BITS - 1)
-STROBE_AT = 200e-9
-DECIDE_AT = 390e-9
-STOP = 400e-9
+STROBE_AT = 20e-9
+DECIDE_AT = STROBE_AT + 190e-9
+STOP = STROBE_AT + 200e-9
 
 # ----------------------------------------------------------------------------
 # Deck
 # ----------------------------------------------------------------------------
 
+# Each trial starts at its own operating point, where the chain is already
+# settled, so the strobe comes 20 ns in and the transient holds only the
+# comparator's run. Gmin steps of 1000 reach the same operating point in
+# fewer iterations.
 CIRCUIT = """\
 .include "{root}/benches/core_rig.sp"
 
 VPD  pd 0 0
 VSTR vstr 0 pulse(0 {{vdd}} {strobe} 5n 5n 150n 1)
 RSTR vstr strobe 1k
+
+.options noopiter gminfactor=1000
+.save v(cmp) v(ical) i(viln) i(vio1) i(vio2) i(vio3) i(vio4)
 """
+
+# The code's sources are altered rather than their parameters, so that no
+# trial reloads the circuit. The high level is VDDA's own value.
+SUPPLY = ["let supply = @vdda[dc]", 'set supply = "$&supply"']
 
 
 def trial(name, threshold):
@@ -39,7 +50,6 @@ def trial(name, threshold):
     next transient starts a plot of its own.
     """
     return [
-        "reset",
         f"tran 2n {STOP:g}",
         f"meas tran {name} find v(cmp) at={DECIDE_AT:g}",
         f"let high = {name} gt {threshold:g}",
@@ -53,15 +63,15 @@ def average(name, vector):
 def control(vdd):
     """The search, MSB first, as the logic runs it, then the final check with HALF on."""
     threshold = vdd / 2
-    lines = [".control", "set num_threads=1"]
+    lines = [".control", "set num_threads=1", *SUPPLY]
     lines += trial(f"dec{BITS - 1}", threshold)
     lines += average("vpre", "v(ical)")
     for bit in range(BITS - 1, -1, -1):
         if bit < BITS - 1:
-            lines += [f"alterparam c{bit}=1"]
+            lines += [f"alter vb{bit} dc = $supply"]
             lines += trial(f"dec{bit}", threshold)
-        lines += ["if high", f"alterparam c{bit}=0", "end"]
-    lines += ["alterparam ch=1"]
+        lines += ["if high", f"alter vb{bit} dc = 0", "end"]
+    lines += ["alter vbh dc = $supply"]
     lines += trial("decf", threshold)
     lines += average("vfinal", "v(ical)") + average("ilna", "i(viln)")
     for index in range(1, OUTPUTS + 1):
@@ -72,10 +82,10 @@ def control(vdd):
 
 def levels(codes):
     """ICAL at each code with HALF off, for placing the comparator's threshold."""
-    lines = [".control", "set num_threads=1"]
+    lines = [".control", "set num_threads=1", *SUPPLY]
     for code in codes:
-        lines += [f"alterparam c{bit}={code >> bit & 1}" for bit in range(BITS)]
-        lines += ["reset", f"tran 2n {STOP:g}"] + average(f"level{code}", "v(ical)")
+        lines += [f"alter vb{bit} dc = {'$supply' if code >> bit & 1 else 0}" for bit in range(BITS)]
+        lines += [f"tran 2n {STOP:g}"] + average(f"level{code}", "v(ical)")
     return "\n".join(lines + [".endc"])
 
 

@@ -34,12 +34,13 @@ WITHOUT_VPRE = "".join(line for line in LOG.splitlines(keepends=True) if not lin
 
 def test_search_runs_msb_first_then_half():
     script = trim.control(1.8)
-    raised = re.findall(r"alterparam c(\d)=1", script)
+    raised = re.findall(r"alter vb(\d) dc = \$supply", script)
     assert raised == ["4", "3", "2", "1", "0"]
-    assert script.index("alterparam ch=1") > script.index("alterparam c0=1")
+    assert script.index("alter vbh dc = $supply") > script.index("alter vb0 dc = $supply")
+    assert "reset" not in script and "alterparam" not in script
     assert script.count("tran 2n") == 7
     assert script.index("meas tran dec5") < script.index("meas tran dec4") < script.index("meas tran dec0")
-    assert script.index("meas tran vpre") < script.index("alterparam c4=1")
+    assert script.index("meas tran vpre") < script.index("alter vb4 dc = $supply")
 
 
 def test_figures_of_a_known_log():
@@ -124,7 +125,8 @@ def test_residual_sign(output, residual):
 
 def test_levels_script_sets_every_bit():
     script = trim.levels([3, 60])
-    assert script.count("alterparam c0=1") == 1
-    assert script.count("alterparam c5=1") == 1
+    assert script.count("alter vb0 dc = $supply") == 1
+    assert script.count("alter vb5 dc = $supply") == 1
+    assert script.count("alter vb5 dc = 0") == 1
     assert script.count("tran 2n") == 2
     assert script.index("level3") < script.index("level60")
