@@ -14,7 +14,12 @@ from post import calibration
 # one at 15.5 us. The pulse falls between edges, after the trial's strobe.
 PULSE_START = 13.7e-6
 PULSE_WIDTH = 0.3e-6
-STOP = 50e-6
+
+# DONE rises near 33.5 us on the clean boot and near 44.5 us on the pulsed
+# one, which repeats the wait and the search. Each boot ends once DONE is
+# followed by the settled window with some margin.
+CLEAN_STOP = 38e-6
+PULSED_STOP = 48e-6
 
 
 def pulse(on):
@@ -29,8 +34,8 @@ def compare(clean, pulsed):
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
-    clean, _ = calibration(simulate(folder, "clean", pulse(0), STOP), vdd)
-    pulsed, _ = calibration(simulate(folder, "pulsed", pulse(1), STOP), vdd)
+    clean, _ = calibration(simulate(folder, "clean", pulse(0), CLEAN_STOP), vdd)
+    pulsed, _ = calibration(simulate(folder, "pulsed", pulse(1), PULSED_STOP), vdd)
     print(f"code_clean = {clean['code']}")
     print(f"code_pulsed = {pulsed['code']}")
     print(f"error_pulsed_pct = {pulsed['error_pct']:.6g}")
