@@ -10,7 +10,9 @@ from boot import simulate
 from measure import MeasureError, read_wrdata
 from post import BITS, code_at
 
-STOP = 38e-6
+# DONE and SAT rise with the clock edge near 33.5 us at every corner, and the
+# record only needs their final levels.
+STOP = 35e-6
 
 # An open resistor leaves ICAL to the mirror's compliance, so every trial
 # reads high. A short holds ICAL at VSSA, so every trial reads low.
