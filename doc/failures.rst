@@ -124,6 +124,9 @@ Each failure below was met in a simulation of the schematic, or of the extracted
 5.9 Loop counters lost between analyses in the ota bench
    Vectors made with ``let`` belong to the plot of the last analysis, so the level and pass counters and the operating-point figures vanished at the next ``op`` or ``ac`` and the bench stopped. The counters and the stepped cascode gate are ``set`` variables, and each figure is printed from the plot that made it.
 
+5.10 KLU stalled the cold-boot decks
+   With ``.options klu`` the 38 us clean boot of the PD pulse bench was still running after 12.5 minutes, where the default solver takes 84 s, and the DAC's sweep slowed at ss_cold. KLU is used only in the trim search's and the model bench's operating-point decks, where its figures matched the default solver's to every printed digit.
+
 6. Logic
 ========
 
