@@ -152,13 +152,13 @@ The rows below come from a configuration run at corners of its own, which are th
 
 The datasheet (doc/datasheet.rst) holds the same tables. In signoff/seabias.toml the reference, the trim DAC and the mirror are extracted from their layouts (section 5), and the comparator and the OTA are schematic with junction areas and estimated wire loads. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, R and C high) and ff_hot (1.98 V, 85 C, R and C low). Rows with samples are fixed-seed mismatch runs. `make datasheet` renews the tables and the plots from the last run.
 
-The calibration bench runs the whole chain with the logic from a cold boot, with a 1 MHz clock through 1 kohm. The calibrated codes are 32 at tt, 45 at ss_cold and 20 at ff_hot, and the model bench finds the same codes. The trim bench runs the same search as DC steps with a short comparator transient for each decision, on 16 mismatch samples. The LNA current's spread comes from the replica's two minimum-length fingers and is reported, not judged. On wake-up ICAL settles last at tt and ff_hot, because the off-chip 25 kohm and 10 pF alone take 1.15 us to settle to 1%, and the LNA current settles last at ss_cold, at 1.93 us.
+The calibration bench runs the whole chain with the logic from a cold boot, with a 1 MHz clock through 1 kohm. The calibrated codes are 32 at tt, 45 at ss_cold and 20 at ff_hot, and the model bench finds the same codes. The trim bench runs the same search as DC steps with a short comparator transient for each decision, on 16 mismatch samples. The LNA current's spread comes from the replica's two minimum-length fingers and is reported, not judged. The wake-up is judged from the sleep state, the operating point with PD high, at the code that the calibration finds at that corner (wake bench), and after 40 us of power-down inside a calibrated run (wake_short bench). Power-down grounds the reference's PMOS gates and holds the mirror's gate lines and the replica's drain at VDDA, so both start from nearly the same state, and a booster slews the mirror's gate line at about twice I_R. ICAL settles last at every corner, because the off-chip 25 kohm and 10 pF alone take 1.15 us to settle to 1%.
 
 The mirror was sized for a sigma of 0.75% at ss_cold, half the limit. Its 30-sample runs read 0.81% to 0.88% there, which is within the spread of a 30-sample sigma of that target.
 
 The gate line is a two-stage Miller loop whose second stage is the replica. It is judged at the code that the calibration finds at each corner, with VDSENSE at 0.45 V, at the LNA's own drain and at VDDA - 0.95 V, on its margin, the replica drain's offset from VDSENSE, its DC gain and its unity-gain frequency, and at midscale on its margin. signoff/seabias_loop.toml runs the same rows at the two crossings that limit it (ss, 1.62 V, 85 C and ss, 1.98 V, -40 C, both with R and C low). A run of 100 fixed-seed samples at the first (`make loop-samples`) held the replica's drain between -1.8 and 7.0 mV of VDSENSE at 0.45 V. The seabias gate-line loop document gives the analysis behind the rows and their figures.
 
-Every bench was also run at the crossings of process, supply, temperature and passives (`make crossings`, outside CI, 300 runs in 29 minutes on commit a0fd968), the loops, the start-up and the wake-up at all 40, and every row was met there. The least margins were the gate-line loop's 59.4 deg at ss, 1.98 V, 85 C, R low, and the wake-up's 1.93 us at ss_cold. The seabias corner crossings document gives the figures.
+Every bench was also run at the crossings of process, supply, temperature and passives (`make crossings`, outside CI, 340 runs in 44 minutes on commit f457010), the loops, the start-up and both wake-ups at all 40. Every row was met there except active_current, which the specification states at the typical corner and which read 306.5 and 303.1 uA at fs and ss, 1.98 V, -40 C, R low. The least margins were the gate-line loop's 59.2 deg at ss, 1.98 V, 85 C, R low, and the wake-up's 1.84 us from the sleep state at fs, 1.62 V, -40 C, R high, where the design target of 1.8 us is missed at six of the 40 crossings. The seabias corner crossings document gives the figures.
 
 Five planted faults are listed as [[fault]] entries, and each is caught in CI. They are a DAC unit whose drain is left off its bus in the layout (LVS of seabias_dac), the reference's start-up injector removed from schematic and layout (reference_startup), one device of the comparator's input pair at half width (calibration_yield_outputs; in a run of the model bench on a patched copy the offset reads -86.25 mV at tt, the model's code moves from 32 to 18 with the transistors', and the outputs' yield falls to 0), HALF never set by the logic (logic_bench), and the gate-line OTA's Miller capacitor at a tenth of its area (ota_unity_gain; the loop crosses unity at 8.5 to 10.9 MHz). A sixth, two sites of the DAC array exchanged so that bit 0 leaves the centre, passes LVS and every row, so tests/test_arrangement.py applies it to a copy of the layout script and checks that the arrangement check of the drawn GDS (layout/arrangement.py) refuses it.
 
