@@ -27,22 +27,11 @@ test: pytest signoff
 pytest: cosim layout
 	python3 -m pytest -q tests
 
-# The configurations run side by side, since the main one's faults and tails
-# leave cores idle; each log is printed whole once all have ended.
-SIGNOFF_LOGS := $(BUILD)/signoff_logs
-
 signoff: cosim layout
-	@rm -rf $(SIGNOFF_LOGS) && mkdir -p $(SIGNOFF_LOGS)
 	@for config in $(CONFIGS); do \
-	    name=$$(basename $$config .toml); \
-	    ( signoff run $$config > $(SIGNOFF_LOGS)/$$name.log 2>&1; echo $$? > $(SIGNOFF_LOGS)/$$name.rc ) & \
-	done; wait
-	@status=0; for config in $(CONFIGS); do \
-	    name=$$(basename $$config .toml); \
 	    echo "signoff run $$config"; \
-	    cat $(SIGNOFF_LOGS)/$$name.log; \
-	    test "$$(cat $(SIGNOFF_LOGS)/$$name.rc 2>/dev/null)" = 0 || status=1; \
-	done; exit $$status
+	    signoff run $$config || exit 1; \
+	done
 
 # ----------------------------------------------------------------------------
 # Corner crossings, outside CI
