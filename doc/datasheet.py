@@ -37,7 +37,7 @@ CHAIN = "extracted core, OTA and comparator schematic"
 # configured, so it cannot name the source by itself.
 SOURCES = {
     # bench           source                                        netlist
-    "density":        ("schematic",                                 "configured"),
+    "density":        ("schematic",                                 "schematic"),
     "startup":        ("extracted layout",                          "configured"),
     "reference":      ("extracted layout",                          "configured"),
     "dac":            ("extracted layout",                          "configured"),

@@ -281,7 +281,7 @@ The model bench prints the figures below, and section 4 holds their values.
 
 ngspice has no periodic noise analysis, so the noise figures come from .noise at the operating point with the code held and the comparator idle. They are an estimate for the clocked chain.
 
-The LNA current is held to the replica's own mismatch, which the trim cannot remove. Its yield is therefore low, and the outputs' yield is the figure that the trim sets. The density bench measures the LNA current's sigma over 40 gate-line chains with mismatch (13.7% at tt) and reads NFmin at J_opt scaled by one minus and one plus three sigma. The larger rise over NFmin at J_opt is the noise cost of the replica's mismatch, 0.0044 dB at tt (rows lna_current_sigma and lna_noise_cost). The histogram below shows the trimmed currents over the draws at tt.
+The LNA current is held to the replica's own mismatch, which the trim cannot remove. Its yield is therefore low, and the outputs' yield is the figure that the trim sets. The density bench measures the LNA current's sigma over 40 gate-line chains with mismatch (15.0% at tt) and reads NFmin at J_opt scaled by one minus and one plus three sigma. The larger rise over NFmin at J_opt is the noise cost of the replica's mismatch, 0.0054 dB at tt (rows lna_current_sigma and lna_noise_cost). The histogram below shows the trimmed currents over the draws at tt.
 
 .. figure:: trim_histogram.png
    :width: 600px
@@ -332,8 +332,8 @@ Rows that are not met, and parts of the specification that are not built, are li
 
 * The mirror was sized for an output-to-output sigma of 0.75% at ss_cold, half the limit. Its 30-sample runs read 0.81% to 0.88% there.
 * The comparator's offset sigma is 0.94 to 0.96 mV (model bench, 24 instances), within 5% of its 1 mV row at ss_cold.
-* The LNA current is held only to the replica's own mismatch. Its sigma is about 14% (density bench, 40 chains at tt), so about a quarter of parts have it within 4% and about half within 10%. It is reported and not judged, and its noise cost at three sigma is 0.0044 dB.
-* The wake-up's design target of 1.8 us for every output is missed at six of the 40 crossings of the range, all at 1.62 V with R high, by up to 0.04 us (1.84 us from the sleep state at fs, 1.62 V, -40 C, R high, seabias corner crossings). The specification's 2 us is met at every crossing.
+* The LNA current is held only to the replica's own mismatch. Its sigma is 15.0% (density bench, 40 chains at tt), so about a quarter of parts have it within 4% and about 60% within 10% (model bench). It is reported and not judged, and its noise cost at three sigma is 0.0054 dB.
+* The wake-up's design target of 1.8 us for every output is missed at ss_cold (ICAL 1.82 us from the sleep state, 1.84 us after 40 us of power-down) and at six of the 40 crossings of the range, all at 1.62 V with R high, by up to 0.04 us (1.84 us at fs, 1.62 V, -40 C, R high, seabias corner crossings). The specification's 2 us is met at every corner and crossing.
 * The active current is 250.3 uA at tt against 300 uA, but at fs and ss, 1.98 V, -40 C, R low it reads 306.5 and 303.1 uA (seabias corner crossings). The specification states it at the typical corner.
 * The power-down current depends on the transient's time step. At ff_hot it read 3.23 nA with the supply bench's steps and 1.60 nA with steps of up to 50 ns, so part of the nA figure is numerical.
 * J_opt contains no induced gate noise, because the kit's model has none in ngspice, and the poly neck between the finger and its contact head is left out of the gate resistance.

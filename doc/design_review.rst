@@ -186,7 +186,7 @@ The plan was reviewed against the specification before design work, by hand calc
      - The wake bench's 40 us of power-down left the floating VDDI and the gate lines tied to it warm. From the operating point with PD high, ICAL settled in 2.02 us at ss_cold and IOUT1 to IOUT4 overshot by 17.5% at ff_hot, because the sum line VS restarted from wherever leakage had left it. After 40 us of power-down the LNA then settled in 1.86 us and the outputs in 1.48 us at ss_cold, because the replica's drain started below VSSA.
      - high
      - PD grounds VP and VS, so every wake-up starts from one state. The reference's PMOS units have a quarter of their gate area at the same W/L. A booster on the mirror's gate line sinks about twice I_R until a small copy of a unit carries I_R / 10. The OTA holds the replica's drain at VDDA in power-down. The attempts that were not kept are in the failure notes (reference 1.8, OTA 4.12, mirror 9.1 and 9.2).
-     - wake bench from the operating point with PD high at the calibrated code (row wake_settling), wake_short after 40 us of power-down (row wake_short_settling), and the rows wake_outputs_settling, wake_outputs_overshoot and their wake_short twins at the CI corners: ICAL 1.62, 1.76 and 1.51 us from the sleep state at tt, ss_cold and ff_hot, IOUT1 to IOUT4 0.94 us at most with 3.2% of overshoot at most.
+     - wake bench from the operating point with PD high at the calibrated code (row wake_settling), wake_short after 40 us of power-down (row wake_short_settling), and the rows wake_outputs_settling, wake_outputs_overshoot and their wake_short twins at the CI corners: ICAL 1.69, 1.82 and 1.59 us from the sleep state at tt, ss_cold and ff_hot (1.70, 1.84 and 1.59 us after 40 us of power-down), IOUT1 to IOUT4 0.94 us at most with 3.2% of overshoot at most. The design target of 1.8 us is missed at ss_cold and at six of the 40 crossings (1.84 us at worst, seabias corner crossings).
    * - R32
      - With its input pair at 200 um2 each, the comparator's offset sigma read 1.38 to 1.41 mV on the model bench against the 1 mV budget.
      - medium

@@ -55,6 +55,9 @@ Each failure below was met in a simulation of the schematic, or of the extracted
 3.4 Offset sigma of 1.13 to 1.17 mV with the input pair at twice its area
    The latch's input pair (2 um2) added about 0.8 mV referred to the input, as much as the old input pair. The latch inputs are now 8 um2, and the offset sigma is 0.94 to 0.96 mV at the three corners (model bench).
 
+3.5 ICAL's wake-up slower with the larger input pair
+   The comparator's input pair sits on the ICAL pin, and at 450 um2 each its gate area adds on the order of 1 pF (an estimate, not measured) to the pin's 10 pF. ICAL's wake-up at ss_cold rose from 1.76 us before the change to 1.82 us in the CI run, with no other circuit change between them (wake bench, extracted core). No fix is in place. Cutting the pair off the pin after DONE would remove the load.
+
 4. Gate-line OTA
 ================
 
@@ -184,7 +187,7 @@ Each failure below was met in a simulation of the schematic, or of the extracted
    The wake-up of ICAL at ss_cold waits for the mirror's gate line IT to slew from VDDA to its level on the DAC's current alone. A 5 pF capacitor charged to VDDA in power-down and shared onto IR at wake-up cut ICAL's settling at ss_cold from 1.92 to 1.83 us, but at ff_hot IR overshot and IOUT1 to IOUT4 overshot by 15.5%. A 6 pF capacitor grounded in power-down and shared onto IT slowed ss_cold to 2.09 us, because it stays on the gate line. Neither was kept (experiments on the extracted netlist, wake bench).
 
 9.2 Booster without a current limit
-   A booster that sank IT through a switch alone, until a quarter-size copy of a unit carried I_R / 20, cut ICAL's settling at ss_cold to 1.50 us but overshot IOUT1 to IOUT4 by 37% at ff_hot, where the switch is strong and the comparison node slow. The booster now sinks through XBL, whose gate sits on IR, so its current follows I_R at every corner, and the comparison is I_R / 10 against a copy that settles at I_T / 4. ICAL settles in 1.76 us at ss_cold and the outputs overshoot by 3.2% at most (wake bench, extracted core).
+   A booster that sank IT through a switch alone, until a quarter-size copy of a unit carried I_R / 20, cut ICAL's settling at ss_cold to 1.50 us but overshot IOUT1 to IOUT4 by 37% at ff_hot, where the switch is strong and the comparison node slow. The booster now sinks through XBL, whose gate sits on IR, so its current follows I_R at every corner, and the comparison is I_R / 10 against a copy that settles at I_T / 4. ICAL settled in 1.76 us at ss_cold and the outputs overshot by 3.2% at most (wake bench, extracted core, with the comparator's earlier input pair).
 
 9.3 Wake-up of 1.84 us at fs, 1.62 V, -40 C, R high
    With the booster in place ICAL still settled in 1.80 to 1.84 us at six of the 40 crossings, all at 1.62 V with R high, where I_R is least and every slew current of the chain follows it (sweep of the corner crossings, extracted core). A booster at W/L 45 instead of 27 gave 1.79 us at ss_cold (against 1.76) and 1.81 us at fs, 1.62 V, -40 C, R high, with 3.4% of overshoot on IOUT1 to IOUT4, so it was not kept. What remains is the reference's restart and the approach of IR to its level, where the DAC's current is exponential in IR at -40 C, ahead of the 1.15 us of the board pole.
