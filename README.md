@@ -171,7 +171,7 @@ Every bench was also run at the crossings of process, supply, temperature and pa
 
 Five planted faults are listed as [[fault]] entries, and each is caught in CI. They are a DAC unit whose drain is left off its bus in the layout (LVS of seabias_dac), the reference's start-up injector removed from schematic and layout (reference_startup), one device of the comparator's input pair at half width (calibration_yield_outputs; in a run of the model bench on a patched copy the offset reads -86.25 mV at tt, the model's code moves from 32 to 18 with the transistors', and the outputs' yield falls to 0), HALF never set by the logic (logic_bench), and the gate-line OTA's Miller capacitor at a tenth of its area (ota_unity_gain; the loop crosses unity at 8.5 to 10.9 MHz). A sixth, two sites of the DAC array exchanged so that bit 0 leaves the centre, passes LVS and every row, so tests/test_arrangement.py applies it to a copy of the layout script and checks that the arrangement check of the drawn GDS (layout/arrangement.py) refuses it.
 
-The whole CI run (`.ci/run` on a clean clone with an empty HOME and the shared folder beside it, 8 cores, commit 16151a7) took 1620 s and ended SIGNOFF PASS on all five configurations, which is over the 20 minutes that CI aims at. Of that, the spec check of signoff/seabias.toml took 786 s, its planted faults 295 s, the spec check of signoff/seabias_dac.toml 394 s and that of signoff/seabias_loop.toml 94 s. The seabias spec check is bound by about 5500 s of ngspice over 8 cores, of which the mirror bench's 93 runs take about 1100 s, because the calibration search of each run needs seven operating points with gmin stepping. The DAC's own configuration doubled when its bench took on the drawn mirror as its load, because every one of its 64 codes needs the same stepping. Running the configurations side by side took 1675 s and was not kept.
+The whole CI run (`.ci/run` on a clean clone with an empty HOME and the shared folder beside it, 8 cores, commit e289e7e) took 1322 s and ended SIGNOFF PASS on all five configurations, which is over the 20 minutes that CI aims at. Of that, the spec check of signoff/seabias.toml took 666 s, its planted faults 212 s, the spec check of signoff/seabias_dac.toml 305 s and that of signoff/seabias_loop.toml 86 s. An earlier run of the same benches on a busier machine took 1620 s. The seabias spec check is bound by about 5500 s of ngspice over 8 cores, of which the mirror bench's 93 runs take about 1100 s, because the calibration search of each run needs seven operating points with gmin stepping. The DAC's own configuration doubled when its bench took on the drawn mirror as its load, because every one of its 64 codes needs the same stepping. Running the configurations side by side took 1675 s and was not kept.
 
 ## 3. Unit finger and current density
 
