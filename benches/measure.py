@@ -154,6 +154,33 @@ def settle_time(time, signal, final, tolerance, start):
     return float(moments[last + 1] - start)
 
 
+def read_printed(path, names):
+    """Values of an operating point, printed by ngspice as "name = value" lines."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such record")
+    found = {}
+    for line in path.read_text().splitlines():
+        if not line.strip():
+            continue
+        name, equals, value = line.partition(" = ")
+        if not equals:
+            raise MeasureError(f"{path}: unreadable line {line!r}")
+        name = name.strip().lower()
+        if name in found:
+            raise MeasureError(f"{path}: {name} is given twice")
+        try:
+            found[name] = float(value)
+        except ValueError:
+            raise MeasureError(f"{path}: {name} = {value.strip()} is no number") from None
+        if not math.isfinite(found[name]):
+            raise MeasureError(f"{path}: {name} is {value.strip()}")
+    missing = [name for name in names if name.lower() not in found]
+    if missing:
+        raise MeasureError(f"{path}: missing {', '.join(missing)}")
+    return {name: found[name.lower()] for name in names}
+
+
 def overshoot_pct(time, signal, final, start):
     """Largest excursion past the final value after start, in percent of it, 0 if none.
 

@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from measure import (MeasureError, code_of, count_cycles, crossings, deck_params, error_pct, first_crossing,
-                     overshoot_pct, read_point, read_wrdata, settle_time, step_errors_lsb, window_mean,
+                     overshoot_pct, read_point, read_printed, read_wrdata, settle_time, step_errors_lsb, window_mean,
                      worst_error_pct, worst_signed)
 
 # ----------------------------------------------------------------------------
@@ -86,33 +86,6 @@ def calibrate(folder, vdd):
     for key, value in found.items():
         show(key, value)
     print(f"worst bias output: {name}")
-
-
-def read_printed(path, names):
-    """Values of an operating point, printed by ngspice as "name = value" lines."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path}: no such record")
-    found = {}
-    for line in path.read_text().splitlines():
-        if not line.strip():
-            continue
-        name, equals, value = line.partition(" = ")
-        if not equals:
-            raise MeasureError(f"{path}: unreadable line {line!r}")
-        name = name.strip().lower()
-        if name in found:
-            raise MeasureError(f"{path}: {name} is given twice")
-        try:
-            found[name] = float(value)
-        except ValueError:
-            raise MeasureError(f"{path}: {name} = {value.strip()} is no number") from None
-        if not np.isfinite(found[name]):
-            raise MeasureError(f"{path}: {name} is {value.strip()}")
-    missing = [name for name in names if name.lower() not in found]
-    if missing:
-        raise MeasureError(f"{path}: missing {', '.join(missing)}")
-    return {name: found[name.lower()] for name in names}
 
 
 def mirror(folder, vdd):

@@ -243,12 +243,16 @@ def write_settled(path, finals=SLEEP_FINALS):
     path.write_text(f"{header}\n{row}\n")
 
 
+def wake_from_sleep(tmp_path, capsys, record, finals=SLEEP_FINALS):
+    write(tmp_path / "wake.txt", *record)
+    write_settled(tmp_path / "wake_settled.txt", finals)
+    post.wake(tmp_path, VDD)
+    return figures(capsys)
+
+
 @pytest.mark.parametrize("slow", ["v(ical)", "i(vio2)"])
 def test_wake_from_sleep_settling(tmp_path, capsys, slow):
-    write(tmp_path / "wake.txt", *sleep_record(slow=slow))
-    write_settled(tmp_path / "wake_settled.txt")
-    post.wake(tmp_path, VDD)
-    found = figures(capsys)
+    found = wake_from_sleep(tmp_path, capsys, sleep_record(slow=slow))
     assert found["settle_us"] == pytest.approx(0.3 * math.log(100), abs=0.01)
     expected_iout = 0.3 * math.log(100) if slow == "i(vio2)" else 0.02 * math.log(100)
     assert found["settle_iout_us"] == pytest.approx(expected_iout, abs=0.01)
@@ -257,10 +261,7 @@ def test_wake_from_sleep_settling(tmp_path, capsys, slow):
 
 @pytest.mark.parametrize("ring", ["i(vio4)", "i(viln)"])
 def test_wake_from_sleep_overshoot(tmp_path, capsys, ring):
-    write(tmp_path / "wake.txt", *sleep_record(ring=ring))
-    write_settled(tmp_path / "wake_settled.txt")
-    post.wake(tmp_path, VDD)
-    found = figures(capsys)
+    found = wake_from_sleep(tmp_path, capsys, sleep_record(ring=ring))
     # first peak of 1 - exp(-t / tau) cos(w t), where tan(w t) = -1 / (w tau), w tau = pi / 2
     phase = math.pi - math.atan(2 / math.pi)
     peak = 100 * math.exp(-phase / (math.pi / 2)) * math.cos(math.atan(2 / math.pi))
@@ -285,10 +286,8 @@ def test_wake_from_sleep_must_start_asleep(tmp_path):
 
 
 def test_wake_from_sleep_to_a_wrong_level_never_settles(tmp_path, capsys):
-    write(tmp_path / "wake.txt", *sleep_record())
-    write_settled(tmp_path / "wake_settled.txt", {**SLEEP_FINALS, "i(viln)": 1.9e-3 * 1.05})
-    post.wake(tmp_path, VDD)
-    assert figures(capsys)["settle_us"] > 3.9
+    found = wake_from_sleep(tmp_path, capsys, sleep_record(), {**SLEEP_FINALS, "i(viln)": 1.9e-3 * 1.05})
+    assert found["settle_us"] > 3.9
 
 
 # ----------------------------------------------------------------------------
