@@ -191,3 +191,6 @@ Each failure below was met in a simulation of the schematic, or of the extracted
 
 9.3 Wake-up of 1.84 us at fs, 1.62 V, -40 C, R high
    With the booster in place ICAL still settled in 1.80 to 1.84 us at six of the 40 crossings, all at 1.62 V with R high, where I_R is least and every slew current of the chain follows it (sweep of the corner crossings, extracted core). A booster at W/L 45 instead of 27 gave 1.79 us at ss_cold (against 1.76) and 1.81 us at fs, 1.62 V, -40 C, R high, with 3.4% of overshoot on IOUT1 to IOUT4, so it was not kept. What remains is the reference's restart and the approach of IR to its level, where the DAC's current is exponential in IR at -40 C, ahead of the 1.15 us of the board pole.
+
+9.4 ICAL's current waits half a microsecond for IR at ss_cold
+   In the wake bench at ss_cold ICAL's unit carried almost nothing until 0.5 us after PD fell: IT sat near 1.44 V until IR passed the DAC's threshold at about 0.4 us, and only then did the booster and the DAC pull it down (probes of IR, IT, SN and BG on the extracted core). The clamp XMK1, which dumps IT's charge into IR while IT is a threshold above it, was 1 um wide and moved little charge. At 8 um (two fingers of 4 um, XMK2 beside it at the same size) IT falls and IR rises sooner: ICAL settled in 1.73 us at ss_cold against 1.82 us, 1.48 us at ff_hot against 1.59 us, and 1.75 us at fs, 1.62 V, -40 C, R high against 1.84 us, with IOUT1 to IOUT4 overshooting by 3.7% at most (signoff sim of the wake bench, extracted core). Widths of 4, 10 and 20 um gave 1.75, 1.72 and 1.71 us at ss_cold; the LNA current's overshoot at ff_hot rose from 5.4% to 8.2% at 8 um and to 8.6% at 20 um.

@@ -21,10 +21,15 @@ XMG1 IT PDB VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 
 
 * Wake-up clamp. The gate line starts at VDDA after power-down and the DAC
 * alone pulls it down too slowly, so XMK1 dumps its charge into the DAC's
-* gate line IR until IT is a threshold above IR. In regulation IT sits at or
-* below IR plus 0.3 V and XMK1 is off.
-XMK1 IT IT K VSSA sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMK2 K PDB IR VSSA sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58            $ open in power-down, where IT is high and IR grounded
+* gate line IR until IT is a threshold above IR: IT falls and IR rises, each
+* towards its level, while the reference is still starting. In regulation IT
+* sits at or below IR plus 0.3 V and XMK1 is off. Each is two fingers of 4 um;
+* at W = 8 um ICAL settles 0.09 us sooner at ss_cold than at 1 um (failure
+* note 9.4).
+XMK1A IT IT K VSSA sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMK2A K PDB IR VSSA sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58          $ open in power-down, where IT is high and IR grounded
+XMK2B IR PDB K VSSA sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMK1B K IT IT VSSA sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Wake-up slew booster. After a sleep the DAC's current alone slews the gate
 * line down to its level, and at ss_cold that is the longest step of ICAL's

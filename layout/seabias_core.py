@@ -1196,7 +1196,8 @@ def draw_seabias_mirror(cell):
     tap_strip(cell, "n", 1.5, ntap_y, 14.0, ntap_y + TAP_WIDTH)
     for row in (bias, pullups, inverter_p):
         tie_down(cell, row, "VDDA", ntap_y + 0.2)
-    clamp = placed(cell, "nfet_01v8", 1, 1, ["IT", "K", "IR"], ["IT", "PDB"], x=23.0, y=MIRROR_SMALL_Y)
+    clamp = placed(cell, "nfet_01v8", 4, 1, ["IT", "K", "IR", "K", "IT"], ["IT", "PDB", "PDB", "IT"], x=22.9,
+                   y=MIRROR_SMALL_Y)
 
     # wake-up booster: limiter row with its two switches, comparison sink,
     # inverter, then the sense copy and pull-ups in an n-well of their own
