@@ -6,6 +6,7 @@ import json
 import os
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -443,10 +444,22 @@ def main():
     mismatch = folder / "mismatch_header.spice"
     mismatch.write_text(mismatch_header(header))
 
-    dac, dac_sweep = trim_path_block(folder, vdd, header, netlist)
-    outputs = outputs_block(folder, vdd, header, mismatch, netlist, dac, IOUT_TARGET)
-    unit_sigma = units_block(folder, vdd, mismatch, dac["ir_a"])
-    offset, offset_sigma = comparator_block(folder, vdd, header, mismatch, netlist, dac["ibcmp_a"])
+    # The blocks are separate single-threaded ngspice runs. The trim path and
+    # the transistor-level search need nothing from the others, so they run
+    # side by side; then the blocks that read the trim path's bias currents,
+    # and the noise run at the searched code.
+    with ThreadPoolExecutor(2) as pool:
+        path = pool.submit(trim_path_block, folder, vdd, header, netlist)
+        search = pool.submit(transistor_code, folder, vdd, header, netlist)
+        dac, dac_sweep = path.result()
+        code = search.result()
+    with ThreadPoolExecutor(4) as pool:
+        chains = pool.submit(outputs_block, folder, vdd, header, mismatch, netlist, dac, IOUT_TARGET)
+        units = pool.submit(units_block, folder, vdd, mismatch, dac["ir_a"])
+        comparators = pool.submit(comparator_block, folder, vdd, header, mismatch, netlist, dac["ibcmp_a"])
+        noisy = pool.submit(noise_block, folder, header, netlist, code)
+        outputs, unit_sigma = chains.result(), units.result()
+        (offset, offset_sigma), noise = comparators.result(), noisy.result()
 
     parameters = {
         "ir_a": dac["ir_a"], "gain": dac["gain"], "base": dac["base"], "diode": DIODE_UNITS,
@@ -467,8 +480,6 @@ def main():
 
     results, draws = model.figures(p, sweep, DRAWS, DRAW_SEED)
     (folder / "model_histogram.csv").write_text(histogram(draws))
-    code = transistor_code(folder, vdd, header, netlist)
-    noise = noise_block(folder, header, netlist, code)
 
     shown = {
         "code_delta_lsb": abs(results["model_code"] - code),
