@@ -4,7 +4,6 @@
 
 import os
 import subprocess
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from measure import MeasureError
@@ -46,28 +45,12 @@ def logic_copy(folder):
     return path
 
 
-def run(folder, case, params, stop, logic):
+def simulate(folder, case, params, stop):
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     path = folder / f"{case}.sp"
-    path.write_text(deck(case, params, header, netlist, logic, stop))
+    path.write_text(deck(case, params, header, netlist, logic_copy(folder), stop))
     done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True)
     (folder / f"{case}.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0 or "failed to load" in done.stdout + done.stderr:
         raise MeasureError(f"ngspice failed on the {case} boot, see {folder / (case + '.log')}")
     return folder / f"{case}.txt"
-
-
-def simulate(folder, case, params, stop):
-    return run(folder, case, params, stop, logic_copy(folder))
-
-
-def simulate_all(folder, boots):
-    """Independent boots side by side, one single-threaded ngspice process each.
-
-    boots maps each case to its (params, stop); the record of each comes back
-    under its case. The logic's copy is written once, before any boot reads it.
-    """
-    logic = logic_copy(folder)
-    with ThreadPoolExecutor(len(boots)) as pool:
-        runs = {case: pool.submit(run, folder, case, params, stop, logic) for case, (params, stop) in boots.items()}
-        return {case: future.result() for case, future in runs.items()}

@@ -6,7 +6,7 @@ import os
 import sys
 from pathlib import Path
 
-from boot import simulate_all
+from boot import simulate
 from measure import MeasureError
 from post import calibration
 
@@ -34,9 +34,8 @@ def compare(clean, pulsed):
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
-    records = simulate_all(folder, {"clean": (pulse(0), CLEAN_STOP), "pulsed": (pulse(1), PULSED_STOP)})
-    clean, _ = calibration(records["clean"], vdd)
-    pulsed, _ = calibration(records["pulsed"], vdd)
+    clean, _ = calibration(simulate(folder, "clean", pulse(0), CLEAN_STOP), vdd)
+    pulsed, _ = calibration(simulate(folder, "pulsed", pulse(1), PULSED_STOP), vdd)
     print(f"code_clean = {clean['code']}")
     print(f"code_pulsed = {pulsed['code']}")
     print(f"error_pulsed_pct = {pulsed['error_pct']:.6g}")

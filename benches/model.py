@@ -444,16 +444,18 @@ def main():
     mismatch = folder / "mismatch_header.spice"
     mismatch.write_text(mismatch_header(header))
 
-    # The blocks are separate single-threaded ngspice runs. The trim path and
-    # the transistor-level search need nothing from the others, so they run
-    # side by side; then the blocks that read the trim path's bias currents,
-    # and the noise run at the searched code.
+    # The blocks are separate single-threaded ngspice runs, two at a time. The
+    # trim path and the transistor-level search need nothing from the others,
+    # so they go first; then the blocks that read the trim path's bias
+    # currents, and the noise run at the searched code. Two at a time keeps
+    # the three corners' runs near the core count while the spec check fills
+    # every core.
     with ThreadPoolExecutor(2) as pool:
         path = pool.submit(trim_path_block, folder, vdd, header, netlist)
         search = pool.submit(transistor_code, folder, vdd, header, netlist)
         dac, dac_sweep = path.result()
         code = search.result()
-    with ThreadPoolExecutor(4) as pool:
+    with ThreadPoolExecutor(2) as pool:
         chains = pool.submit(outputs_block, folder, vdd, header, mismatch, netlist, dac, IOUT_TARGET)
         units = pool.submit(units_block, folder, vdd, mismatch, dac["ir_a"])
         comparators = pool.submit(comparator_block, folder, vdd, header, mismatch, netlist, dac["ibcmp_a"])

@@ -6,7 +6,7 @@ import os
 import sys
 from pathlib import Path
 
-from boot import simulate_all
+from boot import simulate
 from measure import MeasureError, read_wrdata
 from post import BITS, code_at
 
@@ -32,9 +32,8 @@ def outcome(path, vdd):
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
-    records = simulate_all(folder, {case: ({"rcal": resistance}, STOP) for case, resistance in CASES.items()})
-    for case in CASES:
-        found = outcome(records[case], vdd)
+    for case, resistance in CASES.items():
+        found = outcome(simulate(folder, case, {"rcal": resistance}, STOP), vdd)
         for name, value in found.items():
             print(f"{name}_{case} = {value}")
 

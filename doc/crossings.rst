@@ -9,7 +9,7 @@ The loops, the start-up and the wake-up (ota, refloop, startup, wake and wake_sh
 1. Run
 ======
 
-The sweep recorded here ran on commit f457010 of main (the wake-up from the sleep state with the slew booster), 340 runs on 8 cores in 44 minutes, with two other ngspice runs sharing the machine. 898 rows were met, 2 were missed, 160 reported rows were printed and no run failed. The two misses are active_current at fs and at ss, 1.98 V, -40 C, R low (306.5 and 303.1 uA), a row that the specification states that row at the typical corner only (250.3 uA at tt). The mismatch rows (trim, the DAC's step error, output mismatch, the comparator's offset sigma) were not run at the crossings. The gate-line loop's mismatch is run at its limiting crossing by signoff/seabias_loop.toml and by ``make loop-samples``. The benches' later changes that only shorten their runs (trim, saturation, power-down and the PD pulse) were not in this sweep.
+The sweep recorded here ran on commit 26b0839 of main (the mirror's wake-up clamp at 8 um), 340 runs on 8 cores in 56 minutes, with up to four other ngspice runs sharing the machine. 898 rows were met, 2 were missed, 160 reported rows were printed and no run failed. The two misses are active_current at fs and at ss, 1.98 V, -40 C, R low (306.5 and 303.1 uA), a row that the specification states that row at the typical corner only (250.3 uA at tt). The mismatch rows (trim, the DAC's step error, output mismatch, the comparator's offset sigma) were not run at the crossings. The gate-line loop's mismatch is run at its limiting crossing by signoff/seabias_loop.toml and by ``make loop-samples``. The trim trials' gmin step of that commit is in the sweep; the later change that runs the model's, the saturation's and the PD pulse's ngspice runs side by side only shortens those benches, which the sweep does not run.
 
 2. Rows
 =======
@@ -97,11 +97,11 @@ The table below gives each gating row's worst figure over its crossings and the 
      - fs, 1.98 V, -40 C, R low
    * - powerdown_current (supply)
      - at most 100 nA
-     - 3.7 nA
+     - 4.0 nA
      - sf, 1.98 V, 85 C, R high
    * - wake_settling (wake, from the sleep state)
      - at most 2 us
-     - 1.84 us
+     - 1.75 us
      - fs, 1.62 V, -40 C, R high
    * - wake_outputs_settling (wake)
      - at most 1.2 us
@@ -109,11 +109,11 @@ The table below gives each gating row's worst figure over its crossings and the 
      - ss, 1.62 V, -40 C, R high
    * - wake_outputs_overshoot (wake)
      - at most 5%
-     - 3.19%
+     - 3.75%
      - ss, 1.62 V, -40 C, R high
    * - wake_short_settling (wake_short)
      - at most 2 us
-     - 1.85 us
+     - 1.76 us
      - fs, 1.62 V, -40 C, R high
    * - wake_short_outputs_settling (wake_short)
      - at most 1.2 us
@@ -121,18 +121,18 @@ The table below gives each gating row's worst figure over its crossings and the 
      - ss, 1.62 V, -40 C, R high
    * - wake_short_outputs_overshoot (wake_short)
      - at most 5%
-     - 2.92%
+     - 3.59%
      - ss, 1.62 V, -40 C, R high
    * - pd_code_retained (wake_short)
      - 0
      - 0
      - every one
 
-The design target for the wake-up is 1.8 us for every output. It is met at 34 of the 40 crossings. The six that miss are all at 1.62 V with R high, where I_R is least and every slew of the chain follows it, and the worst is 1.84 us from the sleep state (1.85 us after 40 us of power-down) at fs, 1.62 V, -40 C, R high. ICAL settles last there, 1.15 us of which is its board pole. The attempts to close the rest are in the failure notes (reference 1.8, mirror 9.1 to 9.3).
+The design target for the wake-up is 1.8 us for every output. It is met at all 40 crossings from both states: the worst is 1.75 us from the sleep state and 1.76 us after 40 us of power-down, both at fs, 1.62 V, -40 C, R high, where I_R is least and every slew of the chain follows it. ICAL settles last there, 1.15 us of which is its board pole. The previous sweep, before the mirror's wake-up clamp was widened from 1 to 8 um, read 1.84 and 1.85 us there and missed the target at six crossings (failure notes, mirror 9.3 and 9.4). IOUT1 to IOUT4 settle in 0.95 us at most and overshoot by 3.75% at most (ss, 1.62 V, -40 C, R high).
 
 The active current rose from 292.6 uA in the previous sweep to 306.5 uA at its worst crossing, because the reference's restart change raised I_R by about 4% and with it every bias copy, and the booster's comparison draws I_R / 10. The comparator, which draws 20 to 30 uA of it, stays on after DONE until its mode is built.
 
-The reported rows ranged as follows: I_R from 17.2 uA (sf, 1.62 V, 85 C, R high) to 25.4 uA (fs, 1.98 V, -40 C, R low), inside the DAC's reach of 14.4 to 33.3 uA at midscale; the comparator's offset with no mismatch from -3.60 mV (tt, 1.98 V, -40 C, R low) to 0.10 mV; the LNA's drain when PD falls from 0.90 to 1.19 V, and the LNA current's overshoot on wake-up from 4.6 to 9.4%.
+The reported rows ranged as follows: I_R from 17.2 uA (sf, 1.62 V, 85 C, R high) to 25.4 uA (fs, 1.98 V, -40 C, R low), inside the DAC's reach of 14.4 to 33.3 uA at midscale; the comparator's offset with no mismatch from -3.60 mV (tt, 1.98 V, -40 C, R low) to 0.10 mV; the LNA's drain when PD falls from 0.90 to 1.19 V, and the LNA current's overshoot on wake-up from 4.7 to 9.9% (4.6 to 9.4% before the clamp was widened).
 
 The section below keeps the loop's tables of the sweep on commit a0fd968, before this change. The loop has since gained only a power-down switch on the replica's drain, and its bias follows the slightly larger I_R. The new sweep's loop rows in the table above agree with those tables within 0.2 deg, 0.25 dB and 0.03 MHz.
 

@@ -168,7 +168,7 @@ The search keeps the largest code whose current lies below the target, and HALF,
 
 While PD is high every analog block is off, VG is grounded and the code is held. The reference's PMOS gates are grounded, so its switched rail VDDI empties through them, and the mirror's gate lines and the replica's drain are held at VDDA. A wake-up therefore starts from nearly the same state after any length of sleep. The wake bench therefore starts its transient from the operating point with PD high, which is the state of a long sleep, at the code that the calibration search finds at that corner. The wake_short bench times the wake-up after 40 us of power-down inside a calibrated run with the logic, and it also shows that the code is retained. The LNA's drain drifts up through its cascode during a power-down (row wake_drain_drift).
 
-When PD falls, the reference restarts with its mirror on, and a booster pulls the mirror's gate line down with about twice I_R until a small copy of a unit carries I_R / 10, after which the DAC's own current finishes the step. A source follower from the replica drain to VG charges the gate line until the loop takes over. The settling time is taken on the LNA current, ICAL and IOUT1 to IOUT4, each against its own settled value at the same code. ICAL settles last at every corner, because the off-chip 25 kohm and 10 pF alone take 1.15 us to settle to 1%. The settling times and overshoots are the wake rows of section 4. The design target is 1.8 us for every output and 1.2 us for IOUT1 to IOUT4 with under 5% overshoot, and the rows wake_outputs_settling and wake_outputs_overshoot hold the latter two from both states.
+When PD falls, the reference restarts with its mirror on. While it starts, a clamp passes charge from the mirror's gate line, which starts at VDDA, into the DAC's gate line, which starts at VSSA, until the first is a threshold above the second, so each moves towards its level at once. A booster then pulls the mirror's gate line down with about twice I_R until a small copy of a unit carries I_R / 10, after which the DAC's own current finishes the step. A source follower from the replica drain to VG charges the gate line until the loop takes over. The settling time is taken on the LNA current, ICAL and IOUT1 to IOUT4, each against its own settled value at the same code. ICAL settles last at every corner, because the off-chip 25 kohm and 10 pF alone take 1.15 us to settle to 1%. The settling times and overshoots are the wake rows of section 4. The design target is 1.8 us for every output and 1.2 us for IOUT1 to IOUT4 with under 5% overshoot, and the rows wake_outputs_settling and wake_outputs_overshoot hold the latter two from both states.
 
 .. figure:: wakeup.png
    :width: 600px
@@ -333,7 +333,7 @@ Rows that are not met, and parts of the specification that are not built, are li
 * The mirror was sized for an output-to-output sigma of 0.75% at ss_cold, half the limit. Its 30-sample runs read 0.81% to 0.88% there.
 * The comparator's offset sigma is 0.94 to 0.96 mV (model bench, 24 instances), within 5% of its 1 mV row at ss_cold.
 * The LNA current is held only to the replica's own mismatch. Its sigma is 15.0% (density bench, 40 chains at tt), so about a quarter of parts have it within 4% and about 60% within 10% (model bench). It is reported and not judged, and its noise cost at three sigma is 0.0054 dB.
-* The wake-up's design target of 1.8 us for every output is missed at ss_cold (ICAL 1.82 us from the sleep state, 1.84 us after 40 us of power-down) and at six of the 40 crossings of the range, all at 1.62 V with R high, by up to 0.04 us (1.84 us at fs, 1.62 V, -40 C, R high, seabias corner crossings). The specification's 2 us is met at every corner and crossing.
+* The wake-up's design target of 1.8 us for every output is met at every CI corner (ICAL 1.60, 1.73 and 1.48 us from the sleep state at tt, ss_cold and ff_hot, CI run on commit eaf023f) and at all 40 crossings of the range (1.75 us at worst, fs, 1.62 V, -40 C, R high, seabias corner crossings), with the comparator's input pair still on the ICAL pin (failure note 3.5).
 * The active current is 250.3 uA at tt against 300 uA, but at fs and ss, 1.98 V, -40 C, R low it reads 306.5 and 303.1 uA (seabias corner crossings). The specification states it at the typical corner.
 * The power-down current depends on the transient's time step. At ff_hot it read 3.23 nA with the supply bench's steps and 1.60 nA with steps of up to 50 ns, so part of the nA figure is numerical.
 * J_opt contains no induced gate noise, because the kit's model has none in ngspice, and the poly neck between the finger and its contact head is left out of the gate resistance.

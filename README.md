@@ -60,19 +60,19 @@ The rows of the specification are given below.
 | Characteristic | Limit | Worst | tt | ss_cold | ff_hot | Unit | Source | Status |
 |---|---|---|---|---|---|---|---|---|
 | calibrated bias at typical: worst error of IOUT1 to IOUT4 and the LNA current | at most 4 | 0.487 | 0.487 | – | – | % | extracted core, OTA and comparator schematic | met |
-| calibrated bias at every corner: worst error of IOUT1 to IOUT4 and the LNA current | at most 4 | 0.582 | 0.487 | 0.582 | 0.352 | % | extracted core, OTA and comparator schematic | met |
-| current through the precision resistor after trim, at the calibration temperature (16 samples) | -4 to 4 | 0.710 | -0.399 to 0.626 | -0.580 to 0.617 | -0.431 to 0.710 | % | extracted core, OTA and comparator schematic | met |
-| reported: the same current at the reset code, before the search (16 samples) | reported | -19.6 to 28.1 | -3.11 to 7.65 | -19.6 to -7.92 | 17.4 to 28.1 | % | extracted core, OTA and comparator schematic | reported |
+| calibrated bias at every corner: worst error of IOUT1 to IOUT4 and the LNA current | at most 4 | 0.582 | 0.487 | 0.582 | 0.355 | % | extracted core, OTA and comparator schematic | met |
+| current through the precision resistor after trim, at the calibration temperature (16 samples) | -4 to 4 | -0.849 | -0.237 to 0.644 | -0.539 to 0.654 | -0.849 to 0.510 | % | extracted core, OTA and comparator schematic | met |
+| reported: the same current at the reset code, before the search (16 samples) | reported | -19.3 to 27.4 | -2.86 to 6.83 | -19.3 to -8.98 | 17.7 to 27.4 | % | extracted core, OTA and comparator schematic | reported |
 | 1 MHz clock cycles from reset release to the latched code | at most 80 | 31 | 31 | 31 | 31 | cycles | extracted core, OTA and comparator schematic | met |
-| every output within 1% of its final value after power-down, retained code | at most 2 | 1.82 | 1.69 | 1.82 | 1.59 | us | extracted core, OTA and comparator schematic | met |
-| sigma of the output-to-output difference, fixed seeds (sigma of 30 samples) | at most 1.5 | 0.947 | 0.827 | 0.947 | 0.751 | % | extracted core, OTA and comparator schematic | met |
-| analog supply current in power-down, binding at ff_hot | at most 100 | 3.34 | 1.61 | 2.41 | 3.34 | nA | extracted core, OTA and comparator schematic | met |
+| every output within 1% of its final value after power-down, retained code | at most 2 | 1.73 | 1.60 | 1.73 | 1.48 | us | extracted core, OTA and comparator schematic | met |
+| sigma of the output-to-output difference, fixed seeds (sigma of 30 samples) | at most 1.5 | 1.01 | 0.891 | 1.01 | 0.813 | % | extracted core, OTA and comparator schematic | met |
+| analog supply current in power-down, binding at ff_hot | at most 100 | 3.52 | 2.56 | 0.885 | 3.52 | nA | extracted core, OTA and comparator schematic | met |
 | analog supply current, excluding the delivered output currents | at most 300 | 250 | 250 | – | – | uA | extracted core, OTA and comparator schematic | met |
 | gate-line loop with the replica, 10 pF and the LNA | at least 45 | 69.2 | 72.7 | 76.8 | 69.2 | deg | extracted core, OTA and comparator schematic | met |
 | 1 when the reference reaches its operating current after every ramp and wake | at least 1 | 1 | 1 | 1 | 1 |  | extracted layout | met |
 | calibrated code of the model against the transistors | at most 1 | 0 | 0 | 0 | 0 | LSB | model | met |
 | drift after calibration at 27 C, 0 to 85 C | -6 to 6 | 1.36 | 1.36 | – | – | % | model | met, stretch |
-| reported: model estimate over many mismatch draws | reported | 100.0 to 100 | 100.0 | 100.0 | 100 | % | model | reported |
+| reported: model estimate over many mismatch draws | reported | 100 | 100 | 100 | 100 | % | model | reported |
 | self-checking SAR bench, failed checks | at most 0 | 0 | 0 | – | – |  | RTL | met |
 | Icarus reset test, outputs unknown after reset | at most 0 | 0 | 0 | – | – |  | RTL | met |
 | routed SAR, router violations | at most 0 | 0 | 0 | – | – |  | routed netlist | met |
@@ -91,6 +91,8 @@ The rows below are the project's own, on the blocks and the margins of the desig
 | gate-line loop unity-gain frequency at the calibrated code, inside the band of the loop analysis | 1.5 to 7.5 | 3.05 | 3.30 | 3.05 | 3.65 | MHz | extracted core, OTA and comparator schematic | met |
 | gate-line loop phase margin at the midscale code that the search starts from | at least 45 | 70.6 | 72.9 | 76.1 | 70.6 | deg | extracted core, OTA and comparator schematic | met |
 | bench LNA's own drain inside the VDSENSE range of 0.45 V to VDDA - 0.95 V, least distance to either end | at least 0 | 0.0326 | 0.121 | 0.0326 | 0.206 | V | extracted core, OTA and comparator schematic | met |
+| code after 40 us of power-down against the code before it | 0 | 0 | 0 | 0 | 0 | LSB | extracted core, OTA and comparator schematic | met |
+| LNA drain when PD falls, showing that the wake-up starts from a drifted drain | reported | 0.902 to 1.19 | 1.06 | 0.902 | 1.19 | V | extracted core, OTA and comparator schematic | reported |
 | code after a 0.3 us PD pulse inside the MSB trial against a clean boot | at most 1 | 0 | 0 | – | – | LSB | extracted core, OTA and comparator schematic | met |
 | SAT after a normal calibration | at most 0 | 0 | 0 | 0 | 0 |  | extracted core, OTA and comparator schematic | met |
 | DONE after a calibration with the precision resistor open | at least 1 | 1 | 1 | 1 | 1 |  | extracted core, OTA and comparator schematic | met |
@@ -101,11 +103,9 @@ The rows below are the project's own, on the blocks and the margins of the desig
 | output after trim against a threshold 0.7 LSB above code 3, HALF on | -0.5 to 0.5 | -0.219 | -0.219 | – | – | LSB | extracted core, OTA and comparator schematic | met |
 | output after trim against a threshold 0.3 LSB above code 60, HALF on | -0.5 to 0.5 | 0.184 | 0.184 | – | – | LSB | extracted core, OTA and comparator schematic | met |
 | output after trim against a threshold 0.7 LSB above code 60, HALF on | -0.5 to 0.5 | -0.216 | -0.216 | – | – | LSB | extracted core, OTA and comparator schematic | met |
-| largest VG while PD is high, after 2 us | at most 10 | 0.00119 | 0.00119 | 0.000292 | 0.00110 | mV | extracted core, OTA and comparator schematic | met |
+| largest VG while PD is high, after 2 us | at most 10 | 0.00119 | 0.00119 | 0.000290 | 0.00110 | mV | extracted core, OTA and comparator schematic | met |
 | latch clock edges while PD is high with STROBE pulsing | at most 0 | 0 | 0 | 0 | 0 |  | extracted core, OTA and comparator schematic | met |
 | latch clock edges before PD with STROBE pulsing, so that the gating row sees a live strobe | at least 1 | 10 | 10 | 10 | 10 |  | extracted core, OTA and comparator schematic | met |
-| code after 40 us of power-down against the code before it | 0 | 0 | 0 | 0 | 0 | LSB | extracted core, OTA and comparator schematic | met |
-| LNA drain when PD falls, showing that the wake-up starts from a drifted drain | reported | 0.902 to 1.19 | 1.06 | 0.902 | 1.19 | V | extracted core, OTA and comparator schematic | reported |
 | reference CTAT loop, probed between X and MNA's gate, whole chain in place | at least 45 | 58.3 | 59.7 | 63.5 | 58.3 | deg | extracted core, OTA and comparator schematic | met |
 | drain current density of minimum NFmin of the unit finger at 2.4 GHz | reported | 132 | 132 | – | – | uA/um | schematic | reported |
 | NFmin of the unit finger at J_opt, 2.4 GHz | reported | 0.123 | 0.123 | – | – | dB | schematic | reported |
@@ -115,24 +115,24 @@ The rows below are the project's own, on the blocks and the margins of the desig
 | comparator input offset from a slow ramp, no mismatch | reported | 0.103 to 0.105 | 0.104 | 0.105 | 0.103 | mV | extracted reference, comparator schematic | reported |
 | least voltage across the comparator's tail with the inputs at 0.5 V | at least 0.15 | 0.223 | 0.500 | 0.223 | 0.763 | V | extracted reference, comparator schematic | met |
 | I_T into the mirror input at code 63 over I_T at code 0 | at least 2.25 | 2.30 | 2.30 | 2.30 | 2.30 |  | extracted layout | met |
-| worst of IOUT1 to IOUT4 against 20 uA at the trimmed code (16 samples) | -4 to 4 | -1.89 | -1.55 to 1.84 | -1.89 to 1.87 | -1.65 to 1.82 | % | extracted core, OTA and comparator schematic | met |
-| reported: share of samples whose LNA current is more than 4% off its target (mean of 16 samples) | reported | 0.938 | 0.938 | 0.938 | 0.938 |  | extracted core, OTA and comparator schematic | reported |
-| reported: share of samples whose LNA current is more than 10% off its target (mean of 16 samples) | reported | 0.625 | 0.625 | 0.625 | 0.625 |  | extracted core, OTA and comparator schematic | reported |
+| worst of IOUT1 to IOUT4 against 20 uA at the trimmed code (16 samples) | -4 to 4 | 2.13 | -1.49 to 2.13 | -2.02 to 1.85 | -1.62 to 1.34 | % | extracted core, OTA and comparator schematic | met |
+| reported: share of samples whose LNA current is more than 4% off its target (mean of 16 samples) | reported | 0.750 | 0.750 | 0.750 | 0.750 |  | extracted core, OTA and comparator schematic | reported |
+| reported: share of samples whose LNA current is more than 10% off its target (mean of 16 samples) | reported | 0.250 to 0.312 | 0.250 | 0.250 | 0.312 |  | extracted core, OTA and comparator schematic | reported |
 | least VSD above VDSAT of the mirror's lower devices at the code that the search finds | at least 0.05 | 0.0634 | 0.111 | 0.0634 | 0.165 | V | extracted core, OTA and comparator schematic | met |
 | ICAL against the mean of IOUT1 to IOUT4 at the code that the search finds, no mismatch | -0.2 to 0.2 | 0.0707 | 0.0255 | 0.0707 | 0.0118 | % | extracted core, OTA and comparator schematic | met |
-| slowest of IOUT1 to IOUT4 within 1% after the sleep state | at most 1.2 | 0.940 | 0.663 | 0.940 | 0.545 | us | extracted core, OTA and comparator schematic | met |
-| largest overshoot of IOUT1 to IOUT4 after the sleep state | at most 5 | 3.19 | 0.0262 | 3.19 | 0.0376 | % | extracted core, OTA and comparator schematic | met |
-| reported: largest overshoot of the LNA current after the sleep state | reported | 5.39 to 7.30 | 7.30 | 5.71 | 5.39 | % | extracted core, OTA and comparator schematic | reported |
-| every output within 1% after 40 us of power-down, retained code | at most 2 | 1.84 | 1.70 | 1.84 | 1.59 | us | extracted core, OTA and comparator schematic | met |
-| slowest of IOUT1 to IOUT4 within 1% after 40 us of power-down | at most 1.2 | 0.935 | 0.668 | 0.935 | 0.539 | us | extracted core, OTA and comparator schematic | met |
-| largest overshoot of IOUT1 to IOUT4 after 40 us of power-down | at most 5 | 2.92 | 0.00111 | 2.92 | 0.00131 | % | extracted core, OTA and comparator schematic | met |
+| slowest of IOUT1 to IOUT4 within 1% after the sleep state | at most 1.2 | 0.949 | 0.571 | 0.949 | 0.430 | us | extracted core, OTA and comparator schematic | met |
+| largest overshoot of IOUT1 to IOUT4 after the sleep state | at most 5 | 3.75 | 0.0477 | 3.75 | 0.115 | % | extracted core, OTA and comparator schematic | met |
+| reported: largest overshoot of the LNA current after the sleep state | reported | 5.71 to 8.19 | 7.49 | 5.71 | 8.19 | % | extracted core, OTA and comparator schematic | reported |
+| every output within 1% after 40 us of power-down, retained code | at most 2 | 1.74 | 1.61 | 1.74 | 1.48 | us | extracted core, OTA and comparator schematic | met |
+| slowest of IOUT1 to IOUT4 within 1% after 40 us of power-down | at most 1.2 | 0.940 | 0.577 | 0.940 | 0.399 | us | extracted core, OTA and comparator schematic | met |
+| largest overshoot of IOUT1 to IOUT4 after 40 us of power-down | at most 5 | 3.59 | 0.000874 | 3.59 | 0.000958 | % | extracted core, OTA and comparator schematic | met |
 | active current with the bench LNA twice as wide, which must not move it | reported | 250 | 250 | – | – | uA | extracted core, OTA and comparator schematic | reported |
-| power-down current with the bench LNA twice as wide, which must not move it | reported | 3.39 | – | – | 3.39 | nA | extracted core, OTA and comparator schematic | reported |
-| share of model draws with ICAL and IOUT1 to IOUT4 within 4% after trim and SAT low | at least 99 | 100.0 | 100.0 | 100.0 | 100 | % | model | met |
+| power-down current with the bench LNA twice as wide, which must not move it | reported | 3.65 | – | – | 3.65 | nA | extracted core, OTA and comparator schematic | reported |
+| share of model draws with ICAL and IOUT1 to IOUT4 within 4% after trim and SAT low | at least 99 | 100 | 100 | 100 | 100 | % | model | met |
 | comparator offset sigma over 24 instances with mismatch | at most 1 | 0.955 | 0.936 | 0.955 | 0.936 | mV | model | met |
-| reported: share of model draws with the LNA current within 4% of its target | reported | 25.3 to 26.4 | 25.8 | 26.4 | 25.3 | % | model | reported |
-| reported: share of model draws with the LNA current within 10% of its target | reported | 58.1 to 60.2 | 59.1 | 60.2 | 58.1 | % | model | reported |
-| reported: IOUT1 current noise from 1 kHz to 10 MHz, .noise estimate with the code held | reported | 17.6 to 18.6 | 18.5 | 17.6 | 18.6 | nA | model | reported |
+| reported: share of model draws with the LNA current within 4% of its target | reported | 28.4 to 29.6 | 28.9 | 29.6 | 28.4 | % | model | reported |
+| reported: share of model draws with the LNA current within 10% of its target | reported | 63.8 to 65.9 | 64.8 | 65.9 | 63.8 | % | model | reported |
+| reported: IOUT1 current noise from 1 kHz to 10 MHz, .noise estimate with the code held | reported | 17.6 to 18.6 | 18.4 | 17.6 | 18.6 | nA | model | reported |
 | reported: VG voltage noise from 1 kHz to 10 MHz, .noise estimate with the code held | reported | 414 to 450 | 442 | 414 | 450 | uV | model | reported |
 
 Each drawn block is also signed off alone on its extracted layout, with the rows below.
@@ -141,7 +141,7 @@ Each drawn block is also signed off alone on its extracted layout, with the rows
 |---|---|---|---|---|---|---|---|---|
 | seabias_dac: worst step of the 64 codes against one LSB, I_R from the reference, into the mirror input (16 samples) | -0.5 to 0.5 | -0.372 | -0.317 to 0.189 | -0.372 to 0.224 | -0.276 to 0.163 | LSB | extracted layout | met |
 | seabias_dac: output into the mirror input at code 63 over the output at code 0 | at least 2.25 | 2.30 | 2.30 | 2.30 | 2.30 |  | extracted layout | met |
-| seabias_mirror: IOUT1 against IOUT4 on the extracted layout, sigma of 30 samples | at most 1.5 | 0.826 | 0.717 | 0.826 | 0.651 | % | extracted layout | met |
+| seabias_mirror: IOUT1 against IOUT4 on the extracted layout, sigma of 30 samples | at most 1.5 | 0.736 | 0.635 | 0.736 | 0.574 | % | extracted layout | met |
 | seabias_ref: untrimmed reference current I_R on the extracted layout, inside the trim DAC's reach | 15.2 to 31.7 | 17.8 | 20.7 | 17.8 | 24.5 | uA | extracted layout | met |
 
 The rows below come from a configuration run at corners of its own, which are the columns of its table.
@@ -154,8 +154,8 @@ The rows below come from a configuration run at corners of its own, which are th
 | seabias_loop: gate-line loop unity-gain frequency at the calibrated code, inside the band of the loop analysis | 1.5 to 7.5 | 2.93 | 2.93 | 5.99 | MHz | extracted core, OTA and comparator schematic | met |
 | seabias_loop: gate-line loop phase margin at the midscale code that the search starts from | at least 45 | 63.3 | 63.3 | 65.6 | deg | extracted core, OTA and comparator schematic | met |
 | seabias_loop: bench LNA's own drain inside the VDSENSE range of 0.45 V to VDDA - 0.95 V, least distance to either end | at least 0 | 0.0455 | 0.0953 | 0.0455 | V | extracted core, OTA and comparator schematic | met |
-| seabias_loop: reported: least VDDA - VG over fixed-seed samples, calibrated code (16 samples) | reported | 0.113 to 0.347 | 0.113 to 0.347 | – | V | extracted core, OTA and comparator schematic | reported |
-| seabias_loop: reported: replica drain against VDSENSE over fixed-seed samples, calibrated code (16 samples) | reported | -1.35 to 5.01 | -1.35 to 5.01 | – | mV | extracted core, OTA and comparator schematic | reported |
+| seabias_loop: reported: least VDDA - VG over fixed-seed samples, calibrated code (16 samples) | reported | 0.108 to 0.356 | 0.108 to 0.356 | – | V | extracted core, OTA and comparator schematic | reported |
+| seabias_loop: reported: replica drain against VDSENSE over fixed-seed samples, calibrated code (16 samples) | reported | -1.42 to 5.41 | -1.42 to 5.41 | – | mV | extracted core, OTA and comparator schematic | reported |
 
 <!-- end of characteristics -->
 
@@ -167,11 +167,11 @@ The mirror was sized for a sigma of 0.75% at ss_cold, half the limit. Its 30-sam
 
 The gate line is a two-stage Miller loop whose second stage is the replica. It is judged at the code that the calibration finds at each corner, with VDSENSE at 0.45 V, at the LNA's own drain and at VDDA - 0.95 V, on its margin, the replica drain's offset from VDSENSE, its DC gain and its unity-gain frequency, and at midscale on its margin. signoff/seabias_loop.toml runs the same rows at the two crossings that limit it (ss, 1.62 V, 85 C and ss, 1.98 V, -40 C, both with R and C low). A run of 100 fixed-seed samples at the first (`make loop-samples`) held the replica's drain between -1.8 and 7.0 mV of VDSENSE at 0.45 V. The seabias gate-line loop document gives the analysis behind the rows and their figures.
 
-Every bench was also run at the crossings of process, supply, temperature and passives (`make crossings`, outside CI, 340 runs in 44 minutes on commit f457010), the loops, the start-up and both wake-ups at all 40. Every row was met there except active_current, which the specification states at the typical corner and which read 306.5 and 303.1 uA at fs and ss, 1.98 V, -40 C, R low. The least margins were the gate-line loop's 59.2 deg at ss, 1.98 V, 85 C, R low, and the wake-up's 1.84 us from the sleep state at fs, 1.62 V, -40 C, R high, where the design target of 1.8 us is missed at six of the 40 crossings. The seabias corner crossings document gives the figures.
+Every bench was also run at the crossings of process, supply, temperature and passives (`make crossings`, outside CI, 340 runs in 56 minutes on commit 26b0839), the loops, the start-up and both wake-ups at all 40. Every row was met there except active_current, which the specification states at the typical corner and which read 306.5 and 303.1 uA at fs and ss, 1.98 V, -40 C, R low. The least margins were the gate-line loop's 59.2 deg at ss, 1.98 V, 85 C, R low, and the wake-up's 1.75 us from the sleep state (1.76 us after 40 us of power-down) at fs, 1.62 V, -40 C, R high, inside the design target of 1.8 us at every crossing. The seabias corner crossings document gives the figures.
 
 Five planted faults are listed as [[fault]] entries, and each is caught in CI. They are a DAC unit whose drain is left off its bus in the layout (LVS of seabias_dac), the reference's start-up injector removed from schematic and layout (reference_startup), one device of the comparator's input pair at half width (calibration_yield_outputs; in a run of the model bench on a patched copy the offset reads -86.25 mV at tt, the model's code moves from 32 to 18 with the transistors', and the outputs' yield falls to 0), HALF never set by the logic (logic_bench), and the gate-line OTA's Miller capacitor at a tenth of its area (ota_unity_gain; the loop crosses unity at 8.5 to 10.9 MHz). A sixth, two sites of the DAC array exchanged so that bit 0 leaves the centre, passes LVS and every row, so tests/test_arrangement.py applies it to a copy of the layout script and checks that the arrangement check of the drawn GDS (layout/arrangement.py) refuses it.
 
-The whole CI run (`.ci/run` on a clean clone with an empty HOME and the shared folder beside it, 8 cores, commit e289e7e) took 1322 s and ended SIGNOFF PASS on all five configurations, which is over the 20 minutes that CI aims at. Of that, the spec check of signoff/seabias.toml took 666 s, its planted faults 212 s, the spec check of signoff/seabias_dac.toml 305 s and that of signoff/seabias_loop.toml 86 s. An earlier run of the same benches on a busier machine took 1620 s. The seabias spec check is bound by about 5500 s of ngspice over 8 cores, of which the mirror bench's 93 runs take about 1100 s, because the calibration search of each run needs seven operating points with gmin stepping. The DAC's own configuration doubled when its bench took on the drawn mirror as its load, because every one of its 64 codes needs the same stepping. Running the configurations side by side took 1675 s and was not kept.
+The whole CI run (`.ci/run` on a clean clone with an empty HOME and the shared folder beside it, 8 cores, commit eaf023f) took 1243 s and ended SIGNOFF PASS on all five configurations, which is still over the 20 minutes that CI aims at. Of that, the spec check of signoff/seabias.toml took 690 s, its planted faults 125 s, the spec check of signoff/seabias_dac.toml 300 s and that of signoff/seabias_loop.toml 81 s. The seabias spec check is bound by the ngspice time of its benches over 8 cores. The mirror bench's 93 runs take about 1100 s of it, because the calibration search of each run needs seven operating points with gmin stepping, and the DAC's own configuration needs the same stepping at each of its 64 codes. Newton's method does not follow even a 20 uV step of VDDA on the reference from a converged point, so neither a DC sweep nor a search can continue from the previous solution. Gmin steps of 100 instead of 1000 cut the trim bench by about a quarter with the same results, but on the DAC they landed 5 of 17 mismatch samples at ss_cold on a wrong operating point (a step error of 72 LSB), so the DAC and mirror benches keep steps of 1000. KLU slowed the logic-driven transients by a factor of more than six, and running the configurations side by side (1675 s) or the saturation and PD-pulse boots side by side within their benches slowed the spec check, so neither was kept. The model bench runs its independent ngspice runs two at a time, which cut its planted fault's check from 237 to 125 s.
 
 ## 3. Unit finger and current density
 
