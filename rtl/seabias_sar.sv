@@ -7,11 +7,14 @@ module seabias_sar (
     input  logic       rst_n,
     input  logic       pd,
     input  logic       cmp,
+    input  logic       icalen,
     output logic [5:0] code,
     output logic       half,
     output logic       strobe,
     output logic       done,
-    output logic       sat
+    output logic       sat,
+    output logic       cmp_pd,
+    output logic       ical_on
 );
 
     // DONE rises on the 31st CLK edge after RST_N rises, which is 2 release
@@ -135,5 +138,17 @@ module seabias_sar (
         if (strobe_clear) strobe <= 1'b0;
         else              strobe <= strobe_next;
     end
+
+    // ------------------------------------------------------------------------
+    // Comparator and ICAL gating
+    // ------------------------------------------------------------------------
+
+    // The comparator gate takes the restart flag rather than pd itself. The
+    // flag is high through PD, RST_N low and the two release edges, so the
+    // gate stays known with PD undriven in reset. The two flops never move
+    // apart on a clock edge, and when RST_N falls after DONE the flag is set
+    // one flop stage ahead of the clear of DONE.
+    assign cmp_pd  = done | restart;
+    assign ical_on = icalen | ~done;
 
 endmodule
