@@ -3,7 +3,7 @@
 * ----------------------------------------------------------------------------
 
 .subckt seabias_logic VDDA VSSA CLK RST_N PD CMP B0 B1 B2 B3 B4 B5 HALF STROBE
-+ DONE SAT
++ DONE SAT ICALEN CMPPD ICALON
 
 * ----------------------------------------------------------------------------
 * Models
@@ -38,17 +38,19 @@ Aclk    [%vd(CLK    VSSA)] [d_clk]    seabias_logic_in
 Arst    [%vd(RST_N  VSSA)] [d_rst_n]  seabias_logic_in
 Apd     [%vd(PD     VSSA)] [d_pd]     seabias_logic_in
 Acmp    [%vd(CMP    VSSA)] [d_cmp]    seabias_logic_in
+Aicalen [%vd(ICALEN VSSA)] [d_icalen] seabias_logic_in
 
 * ----------------------------------------------------------------------------
 * Search
 * ----------------------------------------------------------------------------
 
 * d_cosim takes each vector most significant bit first, so the lists follow
-* din = {cmp, pd, rst_n, clk} and dout = {sat, done, strobe, half, code[5:0]}.
+* din = {icalen, cmp, pd, rst_n, clk} and
+* dout = {ical_on, cmp_pd, sat, done, strobe, half, code[5:0]}.
 * The digital nets carry a d_ prefix, since ngspice ignores case and a net
 * named clk would be the analog port CLK itself.
-Asar [d_cmp d_pd d_rst_n d_clk]
-+ [d_sat d_done d_strobe d_half d_b5 d_b4 d_b3 d_b2 d_b1 d_b0]
+Asar [d_icalen d_cmp d_pd d_rst_n d_clk]
++ [d_icalon d_cmppd d_sat d_done d_strobe d_half d_b5 d_b4 d_b3 d_b2 d_b1 d_b0]
 + seabias_logic_sar
 
 * ----------------------------------------------------------------------------
@@ -65,5 +67,7 @@ Ahalf   [d_half]   [%vd(HALF   VSSA)] seabias_logic_out
 Astrobe [d_strobe] [%vd(STROBE VSSA)] seabias_logic_out
 Adone   [d_done]   [%vd(DONE   VSSA)] seabias_logic_out
 Asat    [d_sat]    [%vd(SAT    VSSA)] seabias_logic_out
+Acmppd  [d_cmppd]  [%vd(CMPPD  VSSA)] seabias_logic_out
+Aicalon [d_icalon] [%vd(ICALON VSSA)] seabias_logic_out
 
 .ends seabias_logic

@@ -6,20 +6,23 @@
 // as one input and one output vector. d_cosim lists the most significant bit
 // first.
 module seabias_sar_cosim (
-    input  logic [3:0] din,
-    output logic [9:0] dout
+    input  logic [4:0]  din,
+    output logic [11:0] dout
 );
 
     seabias_sar sar (
-        .clk    (din[0]),
-        .rst_n  (din[1]),
-        .pd     (din[2]),
-        .cmp    (din[3]),
-        .code   (dout[5:0]),
-        .half   (dout[6]),
-        .strobe (dout[7]),
-        .done   (dout[8]),
-        .sat    (dout[9])
+        .clk     (din[0]),
+        .rst_n   (din[1]),
+        .pd      (din[2]),
+        .cmp     (din[3]),
+        .icalen  (din[4]),
+        .code    (dout[5:0]),
+        .half    (dout[6]),
+        .strobe  (dout[7]),
+        .done    (dout[8]),
+        .sat     (dout[9]),
+        .cmp_pd  (dout[10]),
+        .ical_on (dout[11])
     );
 
 endmodule
