@@ -5,26 +5,30 @@
 .include ../ip/seabias.sp
 .include lna.sp
 
-* power-down pulse, none by default
-.param pdstart=100u pdwidth=1u pdon=0 rcal=25k
+* power-down pulse, none by default, and ICAL kept on after DONE
+.param pdstart=100u pdwidth=1u pdon=0 rcal=25k icalen=1
 
 * supplies, IP and LNA apart
 VDDA vdda 0 pwl(0 0 1u {vdd})
 VDDL vddl 0 pwl(0 0 1u {vdd})
 VILN vddl lsup 0
 
-* clock, reset, power-down and reference through their source resistances
+* clock, reset, power-down, ICAL enable and reference through their source
+* resistances
 VCLK vclk 0 pulse(0 {vdd} 0.5u 5n 5n 495n 1u)
 RCLK vclk clk 1k
 VRST vrst 0 pwl(0 0 3.2u 0 3.205u {vdd})
 RRST vrst rst_n 1k
 VPD  vpd 0 pwl(0 0 {pdstart} 0 {pdstart+5n} {pdon*vdd} {pdstart+pdwidth} {pdon*vdd} {pdstart+pdwidth+5n} 0)
 RPD  vpd pd 1k
+VICALEN vicalen 0 {icalen*vdd}
+RICALEN vicalen icalen 1k
 VREF vref 0 0.5
 RREF vref vrefcal 1k
 CPIN clk 0 20f
 
-XDUT vdda 0 clk rst_n pd ical vrefcal vdsense vg iout1 iout2 iout3 iout4 done sat seabias
+XDUT vdda 0 clk rst_n pd ical vrefcal vdsense vg iout1 iout2 iout3 iout4 done sat icalen
++ seabias
 
 * off-chip precision resistor with pad and board capacitance
 RCAL ical 0 {rcal}

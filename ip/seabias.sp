@@ -37,9 +37,13 @@ CWREP IREP  VSSA 30f
 * ----------------------------------------------------------------------------
 
 .subckt seabias VDDA VSSA CLK RST_N PD ICAL VREFCAL VDSENSE VG IOUT1 IOUT2 IOUT3 IOUT4 DONE SAT
++ ICALEN
 
 XCORE VDDA VSSA PD ICAL VREFCAL VDSENSE VG IOUT1 IOUT2 IOUT3 IOUT4
 + B0 B1 B2 B3 B4 B5 HALF STROBE CMP seabias_core
-XLOGIC VDDA VSSA CLK RST_N PD CMP B0 B1 B2 B3 B4 B5 HALF STROBE DONE SAT seabias_logic
+
+* CMPPD and ICALON reach no switch in the core yet, so both modes are off.
+XLOGIC VDDA VSSA CLK RST_N PD CMP B0 B1 B2 B3 B4 B5 HALF STROBE DONE SAT
++ ICALEN CMPPD ICALON seabias_logic
 
 .ends seabias
