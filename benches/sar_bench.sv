@@ -40,7 +40,9 @@ module sar_bench;
     localparam int SETTLE   = 6;
     localparam int HOLD     = 7;
     localparam int RESTART  = 8;
-    localparam int GROUPS   = 9;
+    localparam int CMP_PD   = 9;
+    localparam int ICAL_ON  = 10;
+    localparam int GROUPS   = 11;
 
     int checks   [GROUPS];
     int failures [GROUPS];
@@ -56,6 +58,8 @@ module sar_bench;
             SETTLE:  return "settle";
             HOLD:    return "hold";
             RESTART: return "restart";
+            CMP_PD:  return "cmp_pd";
+            ICAL_ON: return "ical_on";
             default: return "unknown";
         endcase
     endfunction
@@ -105,23 +109,29 @@ module sar_bench;
     logic       clk = 1'b0;
     logic       rst_n;
     logic       pd  = 1'b0;
-    logic       cmp = 1'b0;
+    logic       cmp    = 1'b0;
+    logic       icalen = 1'b1;
     logic [5:0] code;
     logic       half;
     logic       strobe;
     logic       done;
     logic       sat;
+    logic       cmp_pd;
+    logic       ical_on;
 
     seabias_sar dut (
-        .clk    (clk),
-        .rst_n  (rst_n),
-        .pd     (pd),
-        .cmp    (cmp),
-        .code   (code),
-        .half   (half),
-        .strobe (strobe),
-        .done   (done),
-        .sat    (sat)
+        .clk     (clk),
+        .rst_n   (rst_n),
+        .pd      (pd),
+        .cmp     (cmp),
+        .icalen  (icalen),
+        .code    (code),
+        .half    (half),
+        .strobe  (strobe),
+        .done    (done),
+        .sat     (sat),
+        .cmp_pd  (cmp_pd),
+        .ical_on (ical_on)
     );
 
     // ------------------------------------------------------------------------
@@ -181,6 +191,9 @@ module sar_bench;
             check(TRIAL, code === trial_code(expected_final, search_strobes),
                   $sformatf("code %0d at strobe %0d, expected %0d", code, search_strobes,
                             trial_code(expected_final, search_strobes)));
+            check(CMP_PD, cmp_pd === 1'b0, $sformatf("CMP_PD %b at strobe %0d", cmp_pd, search_strobes));
+            check(ICAL_ON, ical_on === 1'b1,
+                  $sformatf("ICAL_ON %b with ICALEN %b at strobe %0d", ical_on, icalen, search_strobes));
             cmp = $floor(ical * RESOLUTION + 0.5) / RESOLUTION > threshold;
         end
     end
@@ -194,11 +207,15 @@ module sar_bench;
     realtime done_time;
     int      done_rises;
     int      changes_after_done;
+    int      gate_changes_after_done;
 
     always @(posedge pd) begin
         pd_rise_time = $realtime;
         #1;
         if (strobe !== 1'b0) strobes_during_pd++;
+        check(CMP_PD, cmp_pd === 1'b1, $sformatf("CMP_PD %b 1 ns after PD rose", cmp_pd));
+        check(ICAL_ON, ical_on === (done === 1'b1 ? icalen : 1'b1),
+              $sformatf("ICAL_ON %b with ICALEN %b and DONE %b in PD", ical_on, icalen, done));
     end
 
     always @(negedge pd) begin
@@ -216,6 +233,10 @@ module sar_bench;
     always @(code, half, sat, done)
         if (rst_n === 1'b1 && $realtime > done_time) changes_after_done++;
 
+    // CMP_PD rises with DONE and must then hold through every PD pulse.
+    always @(cmp_pd)
+        if (rst_n === 1'b1 && $realtime > done_time) gate_changes_after_done++;
+
     // ------------------------------------------------------------------------
     // Sequences
     // ------------------------------------------------------------------------
@@ -231,28 +252,45 @@ module sar_bench;
         return first > second ? first : second;
     endfunction
 
+    int boots = 0;
+
     // RST_N falls in the low half and stays low for three edges. The last of
-    // them is the base of the case's clock grid.
+    // them is the base of the case's clock grid. ICALEN changes every second
+    // boot, so that it meets both release phases and both pulse settings.
     task automatic start(input real setting);
         @(negedge clk);
         #(PERIOD / 5) rst_n = 1'b0;
-        threshold          = setting;
-        expected_final     = expected_code(setting);
-        strobes            = 0;
-        search_strobes     = 0;
-        strobes_during_pd  = 0;
-        done_rises         = 0;
-        done_time          = NEVER;
-        changes_after_done = 0;
-        pd_rise_time       = NEVER;
-        pd_fall_time       = 0.0;
+        icalen                  = (boots / 2) % 2 == 0;
+        boots++;
+        threshold               = setting;
+        expected_final          = expected_code(setting);
+        strobes                 = 0;
+        search_strobes          = 0;
+        strobes_during_pd       = 0;
+        done_rises              = 0;
+        done_time               = NEVER;
+        changes_after_done      = 0;
+        gate_changes_after_done = 0;
+        pd_rise_time            = NEVER;
+        pd_fall_time            = 0.0;
         repeat (3) @(posedge clk);
         base_time = $realtime;
+        check(ICAL_ON, ical_on === 1'b1,
+              $sformatf("ICAL_ON %b with ICALEN %b in reset", ical_on, icalen));
     endtask
 
     task automatic release_after(input real release_offset);
         #(base_time + release_offset - $realtime) rst_n = 1'b1;
         release_time = $realtime;
+    endtask
+
+    // The search leaves its restart hold on the second edge after RST_N rises.
+    task automatic check_wait;
+        repeat (3) @(posedge clk);
+        #(PERIOD / 4);
+        check(CMP_PD, cmp_pd === 1'b0, $sformatf("CMP_PD %b in the wait", cmp_pd));
+        check(ICAL_ON, ical_on === 1'b1,
+              $sformatf("ICAL_ON %b with ICALEN %b in the wait", ical_on, icalen));
     endtask
 
     task automatic await_done;
@@ -284,6 +322,21 @@ module sar_bench;
               $sformatf("%s %0d strobes while PD was high", label, strobes_during_pd));
         check(HOLD, changes_after_done == 0,
               $sformatf("%s %0d output changes after DONE", label, changes_after_done));
+        check(CMP_PD, cmp_pd === 1'b1 && gate_changes_after_done == 0,
+              $sformatf("%s CMP_PD %b after DONE, %0d changes", label, cmp_pd, gate_changes_after_done));
+        check_ical_on(label);
+    endtask
+
+    // ICAL_ON after DONE follows ICALEN both ways, and ICALEN is then restored.
+    task automatic check_ical_on(input string label);
+        for (int toggle = 0; toggle < 3; toggle++) begin
+            if (toggle != 0) begin
+                icalen = ~icalen;
+                #1;
+            end
+            check(ICAL_ON, ical_on === icalen,
+                  $sformatf("%s ICAL_ON %b with ICALEN %b after DONE", label, ical_on, icalen));
+        end
     endtask
 
     // ------------------------------------------------------------------------
@@ -293,6 +346,7 @@ module sar_bench;
     task automatic clean_boot(input real setting, input real release_offset);
         start(setting);
         release_after(release_offset);
+        check_wait;
         await_done;
         judge(CODE, edge_after(release_time, DONE_EDGE), STROBES);
     endtask
@@ -347,10 +401,14 @@ module sar_bench;
         if (clock_mode != 0) #(PERIOD / 10) clock_on = 1'b0;
 
         #(PERIOD * 1.37) pd = 1'b1;
-        #(width)         pd = 1'b0;
+        #(width / 2);
+        check(CMP_PD, cmp_pd === 1'b1, $sformatf("%s CMP_PD %b in PD", label, cmp_pd));
+        check_ical_on(label);
+        #(width / 2)     pd = 1'b0;
         #(PERIOD * 2.21);
         check(HOLD, {code, half, done, sat} === kept,
               $sformatf("%s outputs %b after PD, %b before", label, {code, half, done, sat}, kept));
+        check(CMP_PD, cmp_pd === 1'b1, $sformatf("%s CMP_PD %b after PD", label, cmp_pd));
 
         if (clock_mode != 0) begin
             #(stop_edge + PERIOD * $ceil(($realtime - stop_edge) / PERIOD) + PERIOD / 10 - $realtime);
@@ -362,6 +420,9 @@ module sar_bench;
               $sformatf("%s outputs %b ten edges later, %b before", label, {code, half, done, sat}, kept));
         check(STROBE, strobes == STROBES && strobes_during_pd == 0,
               $sformatf("%s %0d strobes, %0d while PD was high", label, strobes, strobes_during_pd));
+        check(CMP_PD, cmp_pd === 1'b1 && gate_changes_after_done == 0,
+              $sformatf("%s CMP_PD %b ten edges later, %0d changes", label, cmp_pd, gate_changes_after_done));
+        check_ical_on(label);
     endtask
 
     // ------------------------------------------------------------------------

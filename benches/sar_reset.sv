@@ -38,23 +38,27 @@ module sar_reset;
     // Instances
     // ------------------------------------------------------------------------
 
-    logic [CASES-1:0]      clk = 6'b00_0x10;
-    logic [CASES-1:0]      rst_n;
-    logic [CASES-1:0]      pd;
-    logic [CASES-1:0]      cmp;
-    wire  [CASES-1:0][9:0] outputs;
+    logic [CASES-1:0]       clk = 6'b00_0x10;
+    logic [CASES-1:0]       rst_n;
+    logic [CASES-1:0]       pd;
+    logic [CASES-1:0]       cmp;
+    logic [CASES-1:0]       icalen;
+    wire  [CASES-1:0][11:0] outputs;
 
     for (genvar index = 0; index < CASES; index++) begin : instance_of
         seabias_sar sar (
-            .clk    (clk[index]),
-            .rst_n  (rst_n[index]),
-            .pd     (pd[index]),
-            .cmp    (cmp[index]),
-            .code   (outputs[index][5:0]),
-            .half   (outputs[index][6]),
-            .strobe (outputs[index][7]),
-            .done   (outputs[index][8]),
-            .sat    (outputs[index][9])
+            .clk     (clk[index]),
+            .rst_n   (rst_n[index]),
+            .pd      (pd[index]),
+            .cmp     (cmp[index]),
+            .icalen  (icalen[index]),
+            .code    (outputs[index][5:0]),
+            .half    (outputs[index][6]),
+            .strobe  (outputs[index][7]),
+            .done    (outputs[index][8]),
+            .sat     (outputs[index][9]),
+            .cmp_pd  (outputs[index][10]),
+            .ical_on (outputs[index][11])
         );
     end
 
@@ -74,9 +78,11 @@ module sar_reset;
         #20 cmp[CLOCK_RUNNING] = outputs[CLOCK_RUNNING][5:0] + 0.5 * outputs[CLOCK_RUNNING][6] > 41.25;
 
     // The running clock rises at 500 ns + k us, and RST_N falls after three of
-    // its edges with unknown state.
+    // its edges with unknown state. ICALEN is low on the search that reaches
+    // DONE, where ICAL_ON then depends on DONE alone.
     initial begin
         #130;
+        icalen                  = 6'b10_1010;
         pd[PD_FIRST_CLOCK_LOW]  = 1'b1;
         pd[PD_FIRST_CLOCK_HIGH] = 1'b1;
         pd[PD_FIRST_CLOCK_X]    = 1'b1;
@@ -112,7 +118,7 @@ module sar_reset;
         samples++;
         unknown_outputs += unknown;
         if (unknown != 0)
-            $display("unknown %0d bits, %s, %s: sat done strobe half code = %b", unknown,
+            $display("unknown %0d bits, %s, %s: ical_on cmp_pd sat done strobe half code = %b", unknown,
                      case_name(index), moment, outputs[index]);
     endfunction
 

@@ -16,12 +16,25 @@ bench finished
 
 # A stand-in whose outputs are never driven, so every bit stays unknown.
 SILENT_RTL = """module seabias_sar (
-    input  logic       clk, rst_n, pd, cmp,
+    input  logic       clk, rst_n, pd, cmp, icalen,
     output logic [5:0] code,
-    output logic       half, strobe, done, sat
+    output logic       half, strobe, done, sat, cmp_pd, ical_on
 );
 endmodule
 """
+
+RTL = sar_bench.RTL.read_text()
+CMP_PD_LINE = "assign cmp_pd  = done | restart;"
+ICAL_ON_LINE = "assign ical_on = icalen | ~done;"
+
+# Gates that a slip could leave behind, each with the check group that must catch it.
+BROKEN_GATES = [
+    (CMP_PD_LINE, "assign cmp_pd  = done;", "cmp_pd"),
+    (CMP_PD_LINE, "assign cmp_pd  = restart;", "cmp_pd"),
+    (ICAL_ON_LINE, "assign ical_on = icalen;", "ical_on"),
+    (ICAL_ON_LINE, "assign ical_on = ~done;", "ical_on"),
+    (ICAL_ON_LINE, "assign ical_on = 1'b1;", "ical_on"),
+]
 
 
 # ----------------------------------------------------------------------------
@@ -76,7 +89,17 @@ def test_reset_test_counts_every_bit(tmp_path):
     rtl = tmp_path / "silent.sv"
     rtl.write_text(SILENT_RTL)
     unknown, log = run("sar_reset", "unknown_outputs", tmp_path, rtl=rtl)
-    assert unknown == 10 * summary(log, "samples")
+    assert unknown == 12 * summary(log, "samples")
+
+
+@pytest.mark.parametrize("line, broken, group", BROKEN_GATES)
+def test_bench_counts_a_broken_gate(tmp_path, line, broken, group):
+    assert RTL.count(line) == 1
+    rtl = tmp_path / "broken_gate.sv"
+    rtl.write_text(RTL.replace(line, broken))
+    failures, log = run("sar_bench", "failures", tmp_path, rtl=rtl)
+    assert failures > 0
+    assert f"miss {group}:" in log
 
 
 def test_compile_error_fails(tmp_path):
