@@ -31,11 +31,12 @@ set_timing_derate -late  -net_delay  1.05
 # ----------------------------------------------------------------------------
 
 # CMP comes from the comparator's minimum-size output inverter
-set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports {clk rst_n pd}]
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports {clk rst_n pd icalen}]
 set_driving_cell -lib_cell sky130_fd_sc_hd__inv_1 -pin Y [get_ports cmp]
 
-# DAC code buffers and the comparator's strobe gate, or off the IP
-set_load 0.010 [get_ports {code[*] half strobe}]
+# DAC code buffers, the comparator's strobe and power-down gates and ICAL's
+# switch, or off the IP
+set_load 0.010 [get_ports {code[*] half strobe cmp_pd ical_on}]
 set_load 0.020 [get_ports {done sat}]
 
 # ----------------------------------------------------------------------------
@@ -49,8 +50,13 @@ set outside [at_mean_arrival clk]
 
 set_input_delay  {*}$outside -max [expr {0.5 * $period}] [get_ports cmp]
 set_input_delay  {*}$outside -min 0.0                    [get_ports cmp]
-set_output_delay {*}$outside -max [expr {0.5 * $period}] [get_ports {code[*] half strobe done sat}]
-set_output_delay {*}$outside -min 0.0                    [get_ports {code[*] half strobe done sat}]
+set_output_delay {*}$outside -max [expr {0.5 * $period}] [get_ports {code[*] half strobe done sat cmp_pd ical_on}]
+set_output_delay {*}$outside -min 0.0                    [get_ports {code[*] half strobe done sat cmp_pd ical_on}]
+
+# ICALEN passes through one gate to ICAL_ON, whose half period it shares, so
+# it is given a quarter period.
+set_input_delay  {*}$outside -max [expr {0.25 * $period}] [get_ports icalen]
+set_input_delay  {*}$outside -min 0.0                     [get_ports icalen]
 
 # ----------------------------------------------------------------------------
 # Asynchronous inputs
