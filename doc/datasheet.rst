@@ -161,6 +161,8 @@ At cold boot the logic holds the code at midscale while RST_N is low. RST_N is r
 
 The search keeps the largest code whose current lies below the target, and HALF, on after DONE, moves the output by half an LSB, so the result lands within half an LSB of the target. A PD pulse before DONE sets a restart flag asynchronously, and the search restarts from midscale with its 8-cycle wait once PD falls.
 
+The logic also drives two gates for the core. CMP_PD is high while the restart flag or DONE is high, which covers PD, RST_N low and the two release edges, so the comparator and its bias copy are on only while the search runs. ICAL_ON is ICALEN or not DONE, so ICAL stays on through every search and, with ICALEN low, goes off once DONE is high. Note that neither gate is connected to the core yet, so ICAL and the comparator stay on at either level of ICALEN.
+
 .. figure:: calibration.png
    :width: 600px
 
@@ -223,12 +225,20 @@ The self-checking testbench (benches/sar_bench.sv, in Icarus) surrounds the logi
    * - restart
      - code and SAT after a 0.3 us PD pulse at four places in each of the cycles 0 to 31, on both clock phases
      - 512
+   * - cmp_pd
+     - CMP_PD low in the wait and at every strobe, high 1 ns after PD rises and unchanged after DONE through every PD pulse
+     - 5492
+   * - ical_on
+     - ICAL_ON high in reset, in the wait and at every strobe, and equal to ICALEN after DONE as ICALEN is toggled both ways
+     - 7184
+
+ICALEN changes every second boot, so each kind of boot runs at both levels.
 
 Note that the final check sets SAT for every threshold below 0.5 LSB, not only below 0, because it compares the code with HALF on. The testbench expects that.
 
-The reset test (benches/sar_reset.sv, in Icarus) starts six instances from the all-unknown state and counts the unknown output bits after RST_N is asserted, with PD high and CLK held low, held high or never driven, and with PD low and CLK running. It checks 58 samples of the ten outputs.
+The reset test (benches/sar_reset.sv, in Icarus) starts six instances from the all-unknown state and counts the unknown output bits after RST_N is asserted, with PD high and CLK held low, held high or never driven, and with PD low and CLK running. It checks 58 samples of the twelve outputs. ICALEN is low on the instance whose search reaches DONE, where ICAL_ON then depends on DONE alone.
 
-The flow script (benches/sar_flow.py) runs the stock OpenROAD flow for sky130hd on the logic and times the routed design at the library's slow corner (ss, -40 C, 1.60 V) and fast corner (ff, 100 C, 1.95 V), one corner at a time, on the flow's extracted parasitics. CLK is constrained at 1 MHz with 5% early and late derates on cells and nets. CMP and the outputs get half a period on each side, because CMP is sampled two cycles after STROBE and the outputs hold a static code. RST_N and PD act without a clock, so their paths are bounded at 20 ns and their removal is not timed. The design has 25 flip-flops. Note that the flow extracts one nominal set of parasitics, which both corners share. The leakage is read from the typical Liberty.
+The flow script (benches/sar_flow.py) runs the stock OpenROAD flow for sky130hd on the logic and times the routed design at the library's slow corner (ss, -40 C, 1.60 V) and fast corner (ff, 100 C, 1.95 V), one corner at a time, on the flow's extracted parasitics. CLK is constrained at 1 MHz with 5% early and late derates on cells and nets. CMP and the outputs get half a period on each side, because CMP is sampled two cycles after STROBE and the outputs hold a static code. ICALEN reaches ICAL_ON through one gate and shares that output's half period, so it is given a quarter period. RST_N and PD act without a clock, so their paths are bounded at 20 ns and their removal is not timed. The design has 25 flip-flops. Note that the flow extracts one nominal set of parasitics, which both corners share. The leakage is read from the typical Liberty.
 
 9. Model, yield and drift
 =========================
