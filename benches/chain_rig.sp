@@ -51,7 +51,7 @@ RREF  vref  vrefcal 1k
 * INP from ICAL (its offset ramp).
 XREF vdda   0 pd irout ibota ibcmp ibmir x xg seabias_ref
 XDAC vdda   0 pd ir it b0 b1 b2 b3 b4 b5 half seabias_dac
-XMIR vdda   0 pd it ir ibmir ical irepout iout1 iout2 iout3 iout4 seabias_mirror
+XMIR vdda   0 pd it ir ibmir ical irepout iout1 iout2 iout3 iout4 vdda seabias_mirror
 XCMP vddcmp 0 pd ibcmp cmpinp vrefcal strobe cmp seabias_cmp
 XOTA vddota 0 pd ibota irep sense vdsense vg seabias_ota
 

@@ -52,7 +52,7 @@ XDAC vdda 0 pd ir it b0 b1 b2 b3 b4 b5 half seabias_dac
 * this corner and code. The outputs go to their chain loads, I_REP to the
 * replica drain's level.
 VAM itm it 0
-XMIR vdda 0 pd itm ir ibmir ical irep iout1 iout2 iout3 iout4 seabias_mirror
+XMIR vdda 0 pd itm ir ibmir ical irep iout1 iout2 iout3 iout4 vdda seabias_mirror
 
 RCAL ical 0 25k
 VREP irep 0 0.5

@@ -16,7 +16,7 @@ IBMIR ibmir 0 5u
 IR    vdda  ir 20u
 XDI   ir    0  bench_dac_input
 
-XMIR vdda 0 pd it ir ibmir ical irep iout1 iout2 iout3 iout4 seabias_mirror
+XMIR vdda 0 pd it ir ibmir ical irep iout1 iout2 iout3 iout4 vdda seabias_mirror
 
 * ICAL into the precision resistor, I_REP at the replica drain's level
 RCAL ical 0 25k

@@ -119,7 +119,7 @@ RBH vbh half 1k
 
 XDAC vdda 0 pd ird it b0 b1 b2 b3 b4 b5 half seabias_dac
 VAT  itm it 0
-XMIR vdda 0 pd itm ird ibmd ical irep io1 io2 io3 io4 seabias_mirror
+XMIR vdda 0 pd itm ird ibmd ical irep io1 io2 io3 io4 vdda seabias_mirror
 VCL  ical rc 0
 RCAL rc   0 {rcal}
 VREP irep 0 0.5
@@ -220,7 +220,7 @@ IT{k}   it{k}   0     {it:.6e}
 IBM{k}  ibm{k}  0     {ibmir:.6e}
 IR{k}   vdda    ir{k} {it:.6e}
 XDI{k}  ir{k}   0     bench_dac_input
-XMIR{k} vdda 0 pd it{k} ir{k} ibm{k} ical{k} irep{k} io1_{k} io2_{k} io3_{k} io4_{k} seabias_mirror
+XMIR{k} vdda 0 pd it{k} ir{k} ibm{k} ical{k} irep{k} io1_{k} io2_{k} io3_{k} io4_{k} vdda seabias_mirror
 VC{k}   ical{k} rc{k} 0
 RC{k}   rc{k}   0     {RCAL_OHM:g}
 VO1_{k} io1_{k} l1_{k} 0

@@ -18,7 +18,7 @@
 
 XREF VDDA VSSA PD IR IBOTA IBCMP IBMIR X X seabias_ref
 XDAC VDDA VSSA PD IR IT B0 B1 B2 B3 B4 B5 HALF seabias_dac
-XMIR VDDA VSSA PD IT IR IBMIR ICAL IREP IOUT1 IOUT2 IOUT3 IOUT4 seabias_mirror
+XMIR VDDA VSSA PD IT IR IBMIR ICAL IREP IOUT1 IOUT2 IOUT3 IOUT4 VDDA seabias_mirror
 XCMP VDDA VSSA PD IBCMP ICAL VREFCAL STROBE CMP seabias_cmp
 XOTA VDDA VSSA PD IBOTA IREP IREP VDSENSE VG seabias_ota
 

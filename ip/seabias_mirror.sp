@@ -6,7 +6,7 @@
 * at ss_cold, and its cascode two fingers of 10 by 0.5 um. The fingers are
 * separate instances, as they are drawn.
 
-.subckt seabias_mirror VDDA VSSA PD IT IR IBMIR ICAL IREP IOUT1 IOUT2 IOUT3 IOUT4
+.subckt seabias_mirror VDDA VSSA PD IT IR IBMIR ICAL IREP IOUT1 IOUT2 IOUT3 IOUT4 ICALON
 
 * power-down inverter
 XMPDP PDB PD VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ logic level only
@@ -15,6 +15,14 @@ XMPDN PDB PD VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=
 * cascode bias
 XMB1 IBMIR IBMIR VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58       $ 50 mV above VDSAT for the units at ss_cold
 XMB2 IBMIR PDB VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58     $ PD lifts the cascode gates
+
+* ICAL's cascode switch. XSWN joins IBCAL to IBMIR while ICALON is high, and
+* XSWP lifts it to VDDA while ICALON is low, which leaves ICAL's pin with the
+* cascode's leakage only. In power-down XSWN would leave IBCAL a threshold
+* under VDDA, so XMB3 lifts it with the other cascode gates.
+XSWN IBCAL ICALON IBMIR VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 2 to 4 kohm on, against about 0.1 pF of gate
+XSWP IBCAL ICALON VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ logic level only
+XMB3 IBCAL PDB VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58      $ as XMB2
 
 * gate line
 XMG1 IT PDB VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58       $ PD lifts the gate line
@@ -56,8 +64,8 @@ XCIB IT IBMIR XI VDDA sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 
 * ICAL
 XM1A X1 IT VDDA VDDA sky130_fd_pr__pfet_01v8 w=27 l=2.7 ad=7.83 as=7.83 pd=54.58 ps=54.58
 XM1B X1 IT VDDA VDDA sky130_fd_pr__pfet_01v8 w=27 l=2.7 ad=7.83 as=7.83 pd=54.58 ps=54.58
-XC1A ICAL IBMIR X1 VDDA sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XC1B ICAL IBMIR X1 VDDA sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XC1A ICAL IBCAL X1 VDDA sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XC1B ICAL IBCAL X1 VDDA sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * IOUT1
 XM2A X2 IT VDDA VDDA sky130_fd_pr__pfet_01v8 w=27 l=2.7 ad=7.83 as=7.83 pd=54.58 ps=54.58

@@ -567,10 +567,13 @@ def judge_dac(fingers, strips, leaves, ground="VSSA"):
 # Mirror
 # ----------------------------------------------------------------------------
 
+# ICAL's cascode takes its gate from IBCAL, which its switch joins to IBMIR
+MIRROR_CASCODE_GATES = ("IBMIR", "IBCAL")
 
-def mirror_outputs(leaves, unit_model, gate, cascode_gate):
+
+def mirror_outputs(leaves, unit_model, gate, cascode_gates):
     """The schematic's units and cascodes, the units on each drain node, and each node's output."""
-    cascodes = [leaf for leaf in leaves if leaf.nets[1] == cascode_gate and leaf.nets[0] != cascode_gate]
+    cascodes = [leaf for leaf in leaves if leaf.nets[1] in cascode_gates and leaf.nets[0] not in cascode_gates]
     cascoded = {net for c in cascodes for net in (c.nets[0], c.nets[2])}
 
     # A device on the gate line whose drain meets no cascode (the wake-up
@@ -588,16 +591,16 @@ def mirror_outputs(leaves, unit_model, gate, cascode_gate):
     return units, cascodes, drains, outputs
 
 
-def judge_mirror(fingers, strips, leaves, gate="IT", cascode_gate="IBMIR", supply="VDDA"):
+def judge_mirror(fingers, strips, leaves, gate="IT", cascode_gates=MIRROR_CASCODE_GATES, supply="VDDA"):
     report = Report("seabias_mirror")
-    units_sch, cascodes_sch, drains_sch, outputs_sch = mirror_outputs(leaves, "pfet_01v8", gate, cascode_gate)
+    units_sch, cascodes_sch, drains_sch, outputs_sch = mirror_outputs(leaves, "pfet_01v8", gate, cascode_gates)
     unit_l = {leaf.l for leaf in units_sch}
     cascode_l = {leaf.l for leaf in cascodes_sch}
     if len(unit_l) != 1 or len(cascode_l) != 1:
         raise ArrangementError("schematic: the mirror's units or cascodes differ in length")
     unit_l, cascode_l = unit_l.pop(), cascode_l.pop()
 
-    named(fingers, (gate, cascode_gate, supply))
+    named(fingers, (gate, *cascode_gates, supply))
 
     # unit row: the mirror's fingers and the tied fingers of the same device
     row = [f for f in fingers if f.kind == "pfet_01v8" and math.isclose(f.l, unit_l) and (f.gate == gate or f.tied)]
@@ -614,8 +617,8 @@ def judge_mirror(fingers, strips, leaves, gate="IT", cascode_gate="IBMIR", suppl
         raise ArrangementError(f"layout: no mirror unit has its gate on {gate}")
 
     # cascode row, each pair around its output
-    cascode_fingers = [f for f in fingers if f.gate == cascode_gate and math.isclose(f.l, cascode_l)
-                       and f.kind == "pfet_01v8" and cascode_gate not in (f.left, f.right)]
+    cascode_fingers = [f for f in fingers if f.gate in cascode_gates and math.isclose(f.l, cascode_l)
+                       and f.kind == "pfet_01v8" and f.left not in cascode_gates and f.right not in cascode_gates]
     cascode_levels = {f.y for f in cascode_fingers}
     report.expect(len(cascode_levels) == 1 and cascode_levels != levels,
                   f"the cascodes lie in {len(cascode_levels)} rows, not one row of their own")

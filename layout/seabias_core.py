@@ -1100,17 +1100,18 @@ MIRROR_TAP_GAP      = 0.6      # diffusion to n-tap
 
 # Channel tracks from the bottom. Nets that also come up from the small
 # devices take the low tracks, so that no trunk from below meets one from above.
-MIRROR_CHANNEL      = ["IR", "SN", "BG", "PD", "PDB", "VDDA", "IT", "IBMIR", "IREP", "ICAL", "IOUT1", "IOUT2",
-                       "IOUT3", "IOUT4"]
-MIRROR_PORTS        = ["PD", "IT", "IBMIR", "IREP", "ICAL", "IOUT1", "IOUT2", "IOUT3", "IOUT4"]
+MIRROR_CHANNEL      = ["IR", "SN", "BG", "PD", "PDB", "ICALON", "VDDA", "IT", "IBMIR", "IBCAL", "IREP", "ICAL",
+                       "IOUT1", "IOUT2", "IOUT3", "IOUT4"]
+MIRROR_PORTS        = ["PD", "ICALON", "IT", "IBMIR", "IREP", "ICAL", "IOUT1", "IOUT2", "IOUT3", "IOUT4"]
 
 MIRROR_RING_X       = 0.5
 MIRROR_UNIT_X       = MIRROR_RING_X + TAP_WIDTH + MIRROR_TAP_GAP
 MIRROR_SMALL_Y      = 1.6
 MIRROR_BOOST_X      = 29.0
 MIRROR_CHANNEL_Y    = 7.2
-MIRROR_CASCODE_Y    = 15.1
-MIRROR_UNIT_Y       = 27.5
+MIRROR_CASCODE_Y    = 16.1
+MIRROR_UNIT_Y       = 28.5
+MIRROR_SWITCH_X     = 19.6     # ICAL's pass switch, over the VSSA port
 
 
 def draw_seabias_mirror(cell):
@@ -1155,9 +1156,19 @@ def draw_seabias_mirror(cell):
     cascodes = []
     for k, (drain, output) in enumerate(MIRROR_UNITS):
         x = centre(k) - width / 2
-        cascodes.append(placed(cell, "pfet_01v8", MIRROR_CASCODE_W, MIRROR_CASCODE_L, [drain, output, drain], "IBMIR",
+        gate = "IBCAL" if output == "ICAL" else "IBMIR"
+        cascodes.append(placed(cell, "pfet_01v8", MIRROR_CASCODE_W, MIRROR_CASCODE_L, [drain, output, drain], gate,
                                x=x, y=MIRROR_CASCODE_Y, heads="bottom"))
-    bridge(cell, cascodes[0].gate_buses["IBMIR"], cascodes[-1].gate_buses["IBMIR"])
+
+    # IBMIR's gate bus stops short of ICAL's cascode, which has a bus of its
+    # own. A note names that bus, so the extracted netlist keeps IBCAL.
+    cal = [output for _, output in MIRROR_UNITS].index("ICAL")
+    ibcal = cascodes[cal].gate_buses["IBCAL"]
+    ibmir_left = rect(cell, "met2", cascodes[0].gate_buses["IBMIR"].left, ibcal.bottom,
+                      centre(cal) - MIRROR_UNIT_PITCH / 2 + 0.3, ibcal.top)
+    ibmir_right = rect(cell, "met2", centre(cal) + MIRROR_UNIT_PITCH / 2 - 0.3, ibcal.bottom,
+                       cascodes[-1].gate_buses["IBMIR"].right, ibcal.top)
+    note(cell, "IBCAL", ibcal.center().x, ibcal.center().y)
     bridge(cell, cascodes[0].buses["IREP"], cascodes[2].buses["IREP"])
     bridge(cell, cascodes[9].buses["IREP"], cascodes[11].buses["IREP"])
 
@@ -1176,7 +1187,9 @@ def draw_seabias_mirror(cell):
             wiring.trunk(output, centre(k) + 0.7, cascodes[k].buses[output])
     wiring.trunk("IREP", centre(1) + 0.7, cascodes[1].buses["IREP"])
     wiring.trunk("IREP", centre(10) + 0.7, cascodes[10].buses["IREP"])
-    wiring.trunk("IBMIR", centre(6) + MIRROR_UNIT_PITCH / 2, cascodes[6].gate_buses["IBMIR"])
+    wiring.trunk("IBMIR", centre(cal) - MIRROR_UNIT_PITCH / 2, ibmir_left)
+    wiring.trunk("IBMIR", centre(cal) + MIRROR_UNIT_PITCH / 2, ibmir_right)
+    wiring.trunk("IBCAL", centre(cal) - 0.7, ibcal)
 
     # ring down to the VDDA track, between units where no trunk runs
     x = centre(2) + MIRROR_UNIT_PITCH / 2
@@ -1215,10 +1228,17 @@ def draw_seabias_mirror(cell):
     sense = placed(cell, "pfet_01v8", 3.375, 1.35, ["VDDA", "SN", "VDDA"], "IT", x=island_x, y=MIRROR_SMALL_Y)
     boost_p = placed(cell, "pfet_01v8", 1, 0.5, ["SN", "VDDA", "BG"], ["PDB", "SN"],
                      x=sense.diffusion.right + 1.5, y=MIRROR_SMALL_Y)
-    tap_strip(cell, "n", island_x, ntap_y, boost_p.diffusion.right, ntap_y + TAP_WIDTH)
-    for row in (sense, boost_p):
+
+    # ICAL's switch: pull-ups in the booster's n-well, the pass device on the p-tap
+    lift = placed(cell, "pfet_01v8", 1, 0.5, ["IBCAL", "VDDA", "IBCAL"], ["ICALON", "PDB"],
+                  x=boost_p.diffusion.right + 1.5, y=MIRROR_SMALL_Y)
+    passing = placed(cell, "nfet_01v8", 1, 0.5, ["IBMIR", "IBCAL"], "ICALON", x=MIRROR_SWITCH_X, y=MIRROR_SMALL_Y)
+
+    island_right = lift.diffusion.right
+    tap_strip(cell, "n", island_x, ntap_y, island_right, ntap_y + TAP_WIDTH)
+    for row in (sense, boost_p, lift):
         tie_down(cell, row, "VDDA", ntap_y + 0.2)
-    rect(cell, "nwell", island_x - 1.0, 0.0, boost_p.diffusion.right + 1.0, MIRROR_CHANNEL_Y)
+    rect(cell, "nwell", island_x - 1.0, 0.0, island_right + 1.0, MIRROR_CHANNEL_Y)
     tie_down(cell, inverter_n, "VSSA", ntap_y + 0.2)
 
     wiring.trunk("IBMIR", 4.0, bias.buses["IBMIR"], bias.gate_buses["IBMIR"])
@@ -1252,6 +1272,16 @@ def draw_seabias_mirror(cell):
     wiring.trunk("PDB", at(boost_p, 0), boost_p.gate_buses["PDB"])
     wiring.trunk("SN",  at(boost_p, 1), boost_p.buses["SN"], boost_p.gate_buses["SN"])
     wiring.trunk("BG",  at(boost_p, 2), boost_p.buses["BG"])
+    wiring.trunk("ICALON", at(lift, 0), lift.gate_buses["ICALON"])
+    wiring.trunk("PDB",    at(lift, 1), lift.gate_buses["PDB"])
+    wiring.trunk("IBCAL",  at(lift, 2), lift.buses["IBCAL"])
+
+    # the pass device's gate bus runs right to a third trunk
+    bus = passing.gate_buses["ICALON"]
+    reach = rect(cell, "met2", bus.left, bus.bottom, bus.right + 0.9, bus.top)
+    wiring.trunk("IBMIR",  at(passing, 0), passing.buses["IBMIR"])
+    wiring.trunk("IBCAL",  at(passing, 1), passing.buses["IBCAL"])
+    wiring.trunk("ICALON", reach.right - 0.3, reach)
 
     # n-wells: the rows and channel in one, the small PMOS in a notch that
     # keeps the inverter's NMOS out

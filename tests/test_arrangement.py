@@ -189,8 +189,9 @@ def test_loose_dummy_and_turned_unit(drawn, schematics):
 
 def mirror_parts(fingers):
     row = [f for f in fingers if f.kind == "pfet_01v8" and math.isclose(f.l, 2.7)]
-    cascodes = sorted((f for f in fingers if f.gate == "IBMIR" and math.isclose(f.l, 0.5) and "IBMIR" not in (f.left, f.right)),
-                      key=lambda f: f.x)
+    gates = arrangement.MIRROR_CASCODE_GATES
+    cascodes = sorted((f for f in fingers if f.gate in gates and math.isclose(f.l, 0.5)
+                       and f.left not in gates and f.right not in gates), key=lambda f: f.x)
     units = arrangement.row_units(row, "VDDA")
     pairs = [arrangement.Unit(tuple(cascodes[k:k + 2]), "", "", "") for k in range(0, len(cascodes), 2)]
     return units, pairs
