@@ -44,7 +44,7 @@ The blocks and their functions are listed in the table below.
    * - gate-line OTA
      - Low-Vt PMOS-input symmetric first stage with cascoded NMOS mirrors, the replica (M = 2 unit fingers) as its second stage, a 3.2 pF Miller capacitor behind a 12 kohm nulling resistor, a VG start-up follower, and the replica's drain held at VDDA in power-down.
    * - mirror
-     - Low-voltage PMOS cascode with twelve 20 uA units (input, ICAL, six for I_REP, IOUT1 to IOUT4), a wake-up clamp and a wake-up slew booster on its gate line.
+     - Low-voltage PMOS cascode with twelve 20 uA units (input, ICAL, six for I_REP, IOUT1 to IOUT4), a wake-up clamp and a wake-up slew booster on its gate line. ICAL's cascode takes its gate from IBMIR through a switch, and with the mirror's input ICALON low that gate is held at VDDA, so ICAL's pin carries only leakage. seabias_core ties ICALON to VDDA.
    * - SAR logic
      - Successive-approximation search, code register, restart flag and strobe, in SystemVerilog.
 
@@ -307,7 +307,7 @@ The reference, the trim DAC and the mirror are drawn with klayout.db from the ki
      - 127.2 x 164.4 um
      - The 193 units in one common-centroid array inside a ring of dummies, bit 0 at the centre with the half cell either side, VSSA tap columns through the array
    * - seabias_mirror
-     - 81.1 x 56.0 um
+     - 81.1 x 57.0 um
      - The twelve units in one row with ICAL and IOUT1 to IOUT4 beside the input and a dummy at each end, the cascodes in a second row in the same order, the wake-up booster under the routing channel
 
 .. figure:: seabias_ref_layout.png

@@ -199,7 +199,7 @@ layout/seabias_core.py draws the reference, the trim DAC and the mirror with kla
 |---|---|---|
 | seabias_ref | 151.0 x 59.5 um | MN1 at the centre of a 3 x 3 common-centroid array with the eight MN2 units, the sixteen PMOS mirror units in one row with dummies, R1 and R2 as 49 strips of 8.65 um side by side with a dummy at each end |
 | seabias_dac | 127.2 x 164.4 um | the 193 units in one common-centroid array of 5 x 39 sites inside a ring of dummies, bit 0 at the centre with the half cell either side, eight tap columns 18 um apart |
-| seabias_mirror | 81.1 x 54.5 um | the twelve units in one row with ICAL and IOUT1 to IOUT4 beside the input and a dummy at each end, the cascodes in a second row in the same order, n-taps above and below the unit row |
+| seabias_mirror | 81.1 x 57.0 um | the twelve units in one row with ICAL and IOUT1 to IOUT4 beside the input and a dummy at each end, the cascodes in a second row in the same order, n-taps above and below the unit row |
 
 The pictures are doc/seabias_ref_layout.png, doc/seabias_dac_layout.png and doc/seabias_mirror_layout.png.
 
