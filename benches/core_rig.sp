@@ -31,8 +31,13 @@ RBH vbh half 1k
 VREF vref 0 {vref_v}
 RREF vref vrefcal 1k
 
+* ICAL's unit on, as while the logic searches or with ICALEN high
+.param icalon=1
+VICALON vicalon 0 {icalon*vdd}
+RICALON vicalon icalon 1k
+
 XCORE vdda 0 pd ical vrefcal vdsense vg iout1 iout2 iout3 iout4
-+ b0 b1 b2 b3 b4 b5 half strobe cmp seabias_core
++ b0 b1 b2 b3 b4 b5 half strobe cmp icalon seabias_core
 
 * off-chip precision resistor with pad and board capacitance
 RCAL ical 0 25k

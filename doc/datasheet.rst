@@ -44,7 +44,7 @@ The blocks and their functions are listed in the table below.
    * - gate-line OTA
      - Low-Vt PMOS-input symmetric first stage with cascoded NMOS mirrors, the replica (M = 2 unit fingers) as its second stage, a 3.2 pF Miller capacitor behind a 12 kohm nulling resistor, a VG start-up follower, and the replica's drain held at VDDA in power-down.
    * - mirror
-     - Low-voltage PMOS cascode with twelve 20 uA units (input, ICAL, six for I_REP, IOUT1 to IOUT4), a wake-up clamp and a wake-up slew booster on its gate line. ICAL's cascode takes its gate from IBMIR through a switch, and with the mirror's input ICALON low that gate is held at VDDA, so ICAL's pin carries only leakage. seabias_core ties ICALON to VDDA.
+     - Low-voltage PMOS cascode with twelve 20 uA units (input, ICAL, six for I_REP, IOUT1 to IOUT4), a wake-up clamp and a wake-up slew booster on its gate line. ICAL's cascode takes its gate from IBMIR through a switch, and with the mirror's input ICALON low that gate is held at VDDA, so ICAL's pin carries only leakage. The logic's ICAL_ON drives ICALON.
    * - SAR logic
      - Successive-approximation search, code register, restart flag and strobe, in SystemVerilog.
 
@@ -96,6 +96,9 @@ The top cell seabias has the pins below. VDDA and VSSA are one supply domain for
    * - SAT
      - output
      - High when the final check finds the target outside the DAC's range
+   * - ICALEN
+     - input
+     - High keeps ICAL on after DONE, and every row of the specification is judged so. Low turns ICAL off once DONE is high. ICAL is on whenever the search runs.
 
 3. Unit finger and current density
 ==================================
@@ -161,7 +164,7 @@ At cold boot the logic holds the code at midscale while RST_N is low. RST_N is r
 
 The search keeps the largest code whose current lies below the target, and HALF, on after DONE, moves the output by half an LSB, so the result lands within half an LSB of the target. A PD pulse before DONE sets a restart flag asynchronously, and the search restarts from midscale with its 8-cycle wait once PD falls.
 
-The logic also drives two gates for the core. CMP_PD is high while the restart flag or DONE is high, which covers PD, RST_N low and the two release edges, so the comparator and its bias copy are on only while the search runs. ICAL_ON is ICALEN or not DONE, so ICAL stays on through every search and, with ICALEN low, goes off once DONE is high. Note that neither gate is connected to the core yet, so ICAL and the comparator stay on at either level of ICALEN.
+The logic also drives two gates for the core. CMP_PD is high while the restart flag or DONE is high, which covers PD, RST_N low and the two release edges, so the comparator and its bias copy are on only while the search runs. ICAL_ON is ICALEN or not DONE, so ICAL stays on through every search and, with ICALEN low, goes off once DONE is high. ICAL_ON drives the switch of ICAL's cascode in the mirror. CMP_PD is not connected to the comparator yet, so the comparator stays on after DONE. The ICALEN-low mode has no row of its own yet, and every bench runs with ICALEN high.
 
 .. figure:: calibration.png
    :width: 600px

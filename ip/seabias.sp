@@ -14,11 +14,11 @@
 * ----------------------------------------------------------------------------
 
 .subckt seabias_core VDDA VSSA PD ICAL VREFCAL VDSENSE VG IOUT1 IOUT2 IOUT3 IOUT4
-+ B0 B1 B2 B3 B4 B5 HALF STROBE CMP
++ B0 B1 B2 B3 B4 B5 HALF STROBE CMP ICALON
 
 XREF VDDA VSSA PD IR IBOTA IBCMP IBMIR X X seabias_ref
 XDAC VDDA VSSA PD IR IT B0 B1 B2 B3 B4 B5 HALF seabias_dac
-XMIR VDDA VSSA PD IT IR IBMIR ICAL IREP IOUT1 IOUT2 IOUT3 IOUT4 VDDA seabias_mirror
+XMIR VDDA VSSA PD IT IR IBMIR ICAL IREP IOUT1 IOUT2 IOUT3 IOUT4 ICALON seabias_mirror
 XCMP VDDA VSSA PD IBCMP ICAL VREFCAL STROBE CMP seabias_cmp
 XOTA VDDA VSSA PD IBOTA IREP IREP VDSENSE VG seabias_ota
 
@@ -40,9 +40,9 @@ CWREP IREP  VSSA 30f
 + ICALEN
 
 XCORE VDDA VSSA PD ICAL VREFCAL VDSENSE VG IOUT1 IOUT2 IOUT3 IOUT4
-+ B0 B1 B2 B3 B4 B5 HALF STROBE CMP seabias_core
++ B0 B1 B2 B3 B4 B5 HALF STROBE CMP ICALON seabias_core
 
-* CMPPD and ICALON reach no switch in the core yet, so both modes are off.
+* CMPPD reaches no switch in the core yet, so the comparator stays on after DONE.
 XLOGIC VDDA VSSA CLK RST_N PD CMP B0 B1 B2 B3 B4 B5 HALF STROBE DONE SAT
 + ICALEN CMPPD ICALON seabias_logic
 

@@ -48,6 +48,7 @@ The top cell seabias has the pins below.
 | IOUT1 to IOUT4 | output | 20 uA each, sourced into nfet_01v8 mirror loads |
 | DONE | output | high once the code is latched |
 | SAT | output | high when the final check finds the target outside the DAC's range |
+| ICALEN | input | high keeps ICAL on after DONE, as every row of the specification is judged; low turns ICAL off once DONE is high, and ICAL is on whenever the search runs |
 
 ## 2. Results
 
