@@ -27,28 +27,11 @@ test: pytest signoff
 pytest: cosim layout
 	python3 -m pytest -q tests
 
-# signoff/seabias.toml takes every core first. The DAC's configuration then
-# runs on six cores beside the small ones on two, one after another, since
-# the DAC's 51 runs alone would leave its tail on few cores. Each log is
-# printed whole once both have ended.
-MAIN_CONFIG   := signoff/seabias.toml
-DAC_CONFIG    := signoff/seabias_dac.toml
-SMALL_CONFIGS := $(filter-out $(MAIN_CONFIG) $(DAC_CONFIG),$(CONFIGS))
-SIGNOFF_LOGS  := $(BUILD)/signoff_logs
-
 signoff: cosim layout
-	@echo "signoff run $(MAIN_CONFIG)"
-	@signoff run $(MAIN_CONFIG)
-	@rm -rf $(SIGNOFF_LOGS) && mkdir -p $(SIGNOFF_LOGS)
-	@( signoff run -j 6 $(DAC_CONFIG) > $(SIGNOFF_LOGS)/dac.log 2>&1; echo $$? > $(SIGNOFF_LOGS)/dac.rc ) & \
-	( status=0; for config in $(SMALL_CONFIGS); do \
+	@for config in $(CONFIGS); do \
 	    echo "signoff run $$config"; \
-	    signoff run -j 2 $$config || status=1; \
-	done > $(SIGNOFF_LOGS)/small.log 2>&1; echo $$status > $(SIGNOFF_LOGS)/small.rc ) & \
-	wait
-	@echo "signoff run $(DAC_CONFIG)"
-	@cat $(SIGNOFF_LOGS)/dac.log $(SIGNOFF_LOGS)/small.log
-	@test "$$(cat $(SIGNOFF_LOGS)/dac.rc)" = 0 && test "$$(cat $(SIGNOFF_LOGS)/small.rc)" = 0
+	    signoff run $$config || exit 1; \
+	done
 
 # ----------------------------------------------------------------------------
 # Corner crossings, outside CI
