@@ -36,8 +36,14 @@ RREF vref vrefcal 1k
 VICALON vicalon 0 {icalon*vdd}
 RICALON vicalon icalon 1k
 
+* The comparator's gate as the logic makes it, PD or DONE. Each bench sets
+* DONE with a source VDONE on node done: low while the logic searches, high
+* in the calibrated state.
+BCMPPD vcmppd 0 v = max(v(pd), v(done))
+RCMPPD vcmppd cmppd 1k
+
 XCORE vdda 0 pd ical vrefcal vdsense vg iout1 iout2 iout3 iout4
-+ b0 b1 b2 b3 b4 b5 half strobe cmp icalon seabias_core
++ b0 b1 b2 b3 b4 b5 half strobe cmp icalon cmppd seabias_core
 
 * off-chip precision resistor with pad and board capacitance
 RCAL ical 0 25k

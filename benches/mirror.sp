@@ -8,6 +8,9 @@ mirror output-to-output difference at the calibrated code
 VPD  pd 0 0
 VSTR strobe 0 0
 
+* calibrated state, comparator gated
+VDONE done 0 {vdd}
+
 * VDSAT probe, a bench copy of one unit finger at the units' VSG and the ICAL
 * unit's VSD, so that the margin needs no device inside the block. VDSAT moves
 * by under a millivolt between the units' VSD.

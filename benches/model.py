@@ -376,6 +376,7 @@ def comparator_block(folder, vdd, header, mismatch, netlist, ibcmp):
 NOISE_BODY = """\
 .include "{root}/benches/core_rig.sp"
 VPD  pd   0 0
+VDONE done 0 {{vdd}}
 VSTR vstr 0 0
 RSTR vstr strobe 1k
 HN1  nout 0 VIO1 1

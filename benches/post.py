@@ -88,6 +88,50 @@ def calibrate(folder, vdd):
     print(f"worst bias output: {name}")
 
 
+# ICAL's pin and VDDA are read over 2 us that end 0.1 us before ICALEN rises
+# and before the second reset. ICAL's pin must have decayed for 3.5 us after DONE
+# and settled for 1.5 us after ICALEN, against its 250 ns board pole.
+RECAL_NAMES = ["v(clk)", "v(rst_n)", "v(done)", "v(sat)", "v(ical)", "v(icalen)", "i(vdda)", *BITS]
+RECAL_WINDOW = 2e-6
+RECAL_GUARD = 0.1e-6
+RECAL_OFF_SETTLE = 3.5e-6
+RECAL_ON_SETTLE = 1.5e-6
+
+
+def recalibrate(folder, vdd):
+    """ICALEN low through the first search, ICAL off after DONE, then ICALEN high and a search restarted by RST_N."""
+    time, record = read_wrdata(folder / "recalibrate.txt", RECAL_NAMES)
+    half = vdd / 2
+    release = first_crossing(time, record["v(rst_n)"], half)
+    first_done = first_crossing(time, record["v(done)"], half, after=release)
+    restart = first_crossing(time, record["v(rst_n)"], half, rising=False, after=first_done)
+    second_release = first_crossing(time, record["v(rst_n)"], half, after=restart)
+    first_clear = first_crossing(time, record["v(done)"], half, rising=False, after=first_done)
+    if not restart <= first_clear < second_release + 1e-6:
+        raise MeasureError(f"DONE fell at {first_clear * 1e6:.2f} us, not with the reset at {restart * 1e6:.2f} us")
+    second_done = first_crossing(time, record["v(done)"], half, after=second_release)
+    icalen_high = first_crossing(time, record["v(icalen)"], half, after=first_done)
+    off = (icalen_high - RECAL_GUARD - RECAL_WINDOW, icalen_high - RECAL_GUARD)
+    on = (restart - RECAL_GUARD - RECAL_WINDOW, restart - RECAL_GUARD)
+    if off[0] < first_done + RECAL_OFF_SETTLE or on[0] < icalen_high + RECAL_ON_SETTLE:
+        raise MeasureError("ICALEN or the second reset comes too soon for a settled window")
+    if time[-1] < second_done + 0.5e-6:
+        raise MeasureError("the record ends before the second search's code settles")
+    before = restart - 0.1e-6
+    check = (first_done - RECAL_GUARD - 1e-6, first_done - RECAL_GUARD)
+    show("ical_search_ua", window_mean(time, record["v(ical)"], *check) / RCAL_OHM * 1e6)
+    show("code_low", code_at(time, record, before, vdd))
+    show("code_high", code_at(time, record, time[-1], vdd))
+    show("code_delta_lsb", abs(code_at(time, record, time[-1], vdd) - code_at(time, record, before, vdd)))
+    sat_low = int(record["v(sat)"][time.searchsorted(before)] > half)
+    sat_high = int(record["v(sat)"][-1] > half)
+    show("sat_delta", abs(sat_high - sat_low))
+    show("ical_off_na", window_mean(time, record["v(ical)"], *off) / RCAL_OHM * 1e9)
+    supplied_off = -window_mean(time, record["i(vdda)"], *off)
+    supplied_on = -window_mean(time, record["i(vdda)"], *on)
+    show("icalen_saving_ua", (supplied_on - supplied_off) * 1e6)
+
+
 def mirror(folder, vdd):
     record = read_printed(folder / "mirror.txt", [*OUTPUTS, "v(ical)"])
     outputs = [record[name] for name in OUTPUTS]
@@ -101,17 +145,26 @@ def mirror(folder, vdd):
 
 
 ACTIVE_WINDOW = (8e-6, 11e-6)
+DONE_WINDOW = (12.5e-6, 13.9e-6)
 POWERDOWN_WINDOW = (30e-6, 40e-6)
 
 
 def supply(folder, vdd):
     names = ["i(vdda)", *OUTPUTS, "v(ical)"]
     time, record = read_wrdata(folder / "supply.txt", names)
-    supplied = {window: -window_mean(time, record["i(vdda)"], *window) for window in (ACTIVE_WINDOW, POWERDOWN_WINDOW)}
-    delivered = sum(window_mean(time, record[name], *ACTIVE_WINDOW) for name in OUTPUTS)
-    delivered += window_mean(time, record["v(ical)"], *ACTIVE_WINDOW) / RCAL_OHM
-    show("active_ua", (supplied[ACTIVE_WINDOW] - delivered) * 1e6)
-    show("delivered_ua", delivered * 1e6)
+    supplied = {window: -window_mean(time, record["i(vdda)"], *window)
+                for window in (ACTIVE_WINDOW, DONE_WINDOW, POWERDOWN_WINDOW)}
+
+    def delivered(window):
+        outputs = sum(window_mean(time, record[name], *window) for name in OUTPUTS)
+        return outputs + window_mean(time, record["v(ical)"], *window) / RCAL_OHM
+
+    active = supplied[ACTIVE_WINDOW] - delivered(ACTIVE_WINDOW)
+    calibrated = supplied[DONE_WINDOW] - delivered(DONE_WINDOW)
+    show("active_ua", active * 1e6)
+    show("active_done_ua", calibrated * 1e6)
+    show("comparator_saving_ua", (active - calibrated) * 1e6)
+    show("delivered_ua", delivered(ACTIVE_WINDOW) * 1e6)
     show("pd_na", supplied[POWERDOWN_WINDOW] * 1e9)
 
 
@@ -170,6 +223,17 @@ def wake(folder, vdd):
     settled = wake_signals(point)
     wake_figures(time, wake_signals(record), settled, wake_up)
 
+    # the same wake-up with ICAL's unit off, as ICALEN low leaves it
+    time, record = read_wrdata(folder / "wake_icalen_low.txt", WAKE_NAMES)
+    point = read_point(folder / "wake_icalen_low_settled.txt", ["v(ical)", *OUTPUTS, "i(viln)"])
+    if record["v(pd)"][0] < vdd / 2:
+        raise MeasureError("the ICALEN-low transient does not start with PD high")
+    wake_up = first_crossing(time, record["v(pd)"], vdd / 2, rising=False)
+    signals, settled = wake_signals(record), wake_signals(point)
+    others = [name for name in signals if name != "ical"]
+    times = [settle_time(time, signals[name], settled[name], WAKE_TOLERANCE, wake_up) for name in others]
+    show("settle_icalen_low_us", max(times) * 1e6)
+
 
 def wake_short(folder, vdd):
     """Wake-up after 40 us of power-down, against the outputs before it."""
@@ -204,7 +268,7 @@ def dac(folder, vdd):
     show("it_code63_ua", levels[-1])
 
 
-BENCHES = {"calibrate": calibrate, "dac": dac, "powerdown": powerdown, "mirror": mirror, "supply": supply, "wake": wake,
+BENCHES = {"calibrate": calibrate, "recalibrate": recalibrate, "dac": dac, "powerdown": powerdown, "mirror": mirror, "supply": supply, "wake": wake,
            "wake_short": wake_short}
 
 

@@ -10,6 +10,9 @@ power-down of the analog core with the comparator strobed throughout
 VPD  vpd 0 pwl(0 0 10u 0 10.005u {vdd} 30u {vdd} 30.005u 0)
 RPD  vpd pd 1k
 
+* the logic still searching, so that only PD gates the comparator
+VDONE done 0 0
+
 * strobe every microsecond for the whole run, as a stuck logic would
 VSTR vstr 0 pulse(0 {vdd} 0.5u 5n 5n 495n 1u)
 RSTR vstr strobe 1k

@@ -32,6 +32,7 @@ CIRCUIT = """\
 .include "{root}/benches/core_rig.sp"
 
 VPD  pd 0 0
+VDONE done 0 0
 VSTR vstr 0 pulse(0 {{vdd}} {strobe} 5n 5n 150n 1)
 RSTR vstr strobe 1k
 

@@ -7,6 +7,9 @@ wake-up from the sleep state at the calibrated code
 
 VSTR strobe 0 0
 
+* calibrated state, comparator gated
+VDONE done 0 {vdd}
+
 * In a sleep of milliseconds the floating rails and gate lines discharge by
 * leakage, so the transient starts from the operating point with PD high.
 * The DC value keeps PD low for the search and the settled point.
@@ -37,6 +40,13 @@ wrdata wake_settled.txt v(ical) i(vio1) i(vio2) i(vio3) i(vio4) i(viln)
 
 tran 2n 4.2u
 wrdata wake.txt v(pd) v(ical) v(vdsense) v(vg) i(vio1) i(vio2) i(vio3) i(vio4) i(viln)
+
+* again with ICAL's unit off, as ICALEN low leaves it after DONE
+alter vicalon dc = 0
+op
+wrdata wake_icalen_low_settled.txt v(ical) i(vio1) i(vio2) i(vio3) i(vio4) i(viln)
+tran 2n 4.2u
+wrdata wake_icalen_low.txt v(pd) v(ical) v(vdsense) v(vg) i(vio1) i(vio2) i(vio3) i(vio4) i(viln)
 .endc
 
 .end

@@ -164,7 +164,27 @@ At cold boot the logic holds the code at midscale while RST_N is low. RST_N is r
 
 The search keeps the largest code whose current lies below the target, and HALF, on after DONE, moves the output by half an LSB, so the result lands within half an LSB of the target. A PD pulse before DONE sets a restart flag asynchronously, and the search restarts from midscale with its 8-cycle wait once PD falls.
 
-The logic also drives two gates for the core. CMP_PD is high while the restart flag or DONE is high, which covers PD, RST_N low and the two release edges, so the comparator and its bias copy are on only while the search runs. ICAL_ON is ICALEN or not DONE, so ICAL stays on through every search and, with ICALEN low, goes off once DONE is high. ICAL_ON drives the switch of ICAL's cascode in the mirror. CMP_PD is not connected to the comparator yet, so the comparator stays on after DONE. The ICALEN-low mode has no row of its own yet, and every bench runs with ICALEN high.
+The logic also drives two gates for the core. CMP_PD is high while the restart flag or DONE is high, which covers PD, RST_N low and the two release edges, so the comparator and its bias copy are on only while the search runs. The comparator takes CMP_PD as its power-down, and a transmission gate then cuts its bias pin off its diode, so the reference's 5 uA copy has no path and stops. ICAL_ON is ICALEN or not DONE, so ICAL stays on through every search and, with ICALEN low, goes off once DONE is high. ICAL_ON drives the switch of ICAL's cascode in the mirror. A restart by RST_N turns both back on for the new search.
+
+The two modes after DONE are listed below, with the figures of the supply, recalibrate and wake benches (``signoff sim`` on commit 72dee41 with these changes, extracted core, OTA and comparator schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mode after DONE
+     - Off
+     - VDDA current saved (tt / ss_cold / ff_hot)
+     - Rows
+   * - ICALEN high (default)
+     - comparator and its bias copy
+     - 24.5 / 20.2 / 30.3 uA
+     - comparator_off_saving; every row of the specification is judged in this mode
+   * - ICALEN low
+     - the same, and ICAL's unit
+     - a further 19.97 / 19.90 / 19.94 uA
+     - icalen_low_code, icalen_low_sat, icalen_low_search_ical, icalen_low_ical_off, icalen_low_saving, wake_icalen_low_settling
+
+The recalibrate bench boots with ICALEN low, reads ICAL's pin after DONE (under 0.3 nA at every corner), raises ICALEN, and restarts the search with RST_N. The code and SAT of both searches agree at every corner (29, 43 and 16 at tt, ss_cold and ff_hot). With ICAL's unit off the other outputs settle from the sleep state within 1.33 us at ss_cold. The supply row active_current is taken while the comparator strobes, which is the larger current.
 
 .. figure:: calibration.png
    :width: 600px

@@ -14,12 +14,12 @@
 * ----------------------------------------------------------------------------
 
 .subckt seabias_core VDDA VSSA PD ICAL VREFCAL VDSENSE VG IOUT1 IOUT2 IOUT3 IOUT4
-+ B0 B1 B2 B3 B4 B5 HALF STROBE CMP ICALON
++ B0 B1 B2 B3 B4 B5 HALF STROBE CMP ICALON CMPPD
 
 XREF VDDA VSSA PD IR IBOTA IBCMP IBMIR X X seabias_ref
 XDAC VDDA VSSA PD IR IT B0 B1 B2 B3 B4 B5 HALF seabias_dac
 XMIR VDDA VSSA PD IT IR IBMIR ICAL IREP IOUT1 IOUT2 IOUT3 IOUT4 ICALON seabias_mirror
-XCMP VDDA VSSA PD IBCMP ICAL VREFCAL STROBE CMP seabias_cmp
+XCMP VDDA VSSA CMPPD IBCMP ICAL VREFCAL STROBE CMP seabias_cmp
 XOTA VDDA VSSA PD IBOTA IREP IREP VDSENSE VG seabias_ota
 
 * wire loads between blocks
@@ -40,9 +40,8 @@ CWREP IREP  VSSA 30f
 + ICALEN
 
 XCORE VDDA VSSA PD ICAL VREFCAL VDSENSE VG IOUT1 IOUT2 IOUT3 IOUT4
-+ B0 B1 B2 B3 B4 B5 HALF STROBE CMP ICALON seabias_core
++ B0 B1 B2 B3 B4 B5 HALF STROBE CMP ICALON CMPPD seabias_core
 
-* CMPPD reaches no switch in the core yet, so the comparator stays on after DONE.
 XLOGIC VDDA VSSA CLK RST_N PD CMP B0 B1 B2 B3 B4 B5 HALF STROBE DONE SAT
 + ICALEN CMPPD ICALON seabias_logic
 

@@ -18,9 +18,17 @@ XMI2 PDB PD VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1
 * since a low-Vt tail leaks 20 nA in power-down at ff_hot.
 
 * bias and tail, 5 uA in, 20 uA tail
-XMB  IBCMP IBCMP VDDA VDDA sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58         $ diode for IBCMP
-XMBS IBCMP PDB VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58          $ PD lifts the bias line
-XMT  TAIL IBCMP VDDA VDDA sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58        $ 4x the diode
+XMB  IBD IBD VDDA VDDA sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58             $ diode for IBCMP
+XMBS IBD PDB VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58            $ PD lifts the bias line
+XMT  TAIL IBD VDDA VDDA sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58          $ 4x the diode
+
+* The bias copy from the reference is cut off at the pin while PD is high,
+* because the pull-up alone would let the reference's sink draw its 5 uA
+* through it once the logic gates the comparator after DONE. The pin then
+* falls to VSSA and the sink carries nothing. Both halves pass the diode's
+* 0.8 to 1.2 V at every corner.
+XSBN IBCMP PDB IBD VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58          $ a few kohm at 5 uA
+XSBP IBCMP PD  IBD VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * input pair, 450 um2 each, the larger share of the 1 mV offset budget
 XP1  A INP TAIL VDDA sky130_fd_pr__pfet_01v8_lvt w=60 l=7.5 ad=17.4 as=17.4 pd=120.58 ps=120.58

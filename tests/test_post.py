@@ -114,17 +114,91 @@ def test_dac_needs_every_code(tmp_path):
         post.dac(tmp_path, VDD)
 
 
-def test_supply_excludes_delivered_current(tmp_path, capsys):
+def supply_record(searching, calibrated):
     time = np.linspace(0, 40e-6, 4001)
-    active = time < 12e-6
+    active = time < 14e-6
     outputs = {name: np.where(active, 20e-6, 0.0) for name in post.OUTPUTS}
     ical = np.where(active, 0.5, 0.0)
-    supplied = np.where(active, 180e-6 + 4 * 20e-6 + 20e-6, 40e-9)
-    write(tmp_path / "supply.txt", time, {"i(vdda)": -supplied, **outputs, "v(ical)": ical})
+    own = np.where(time < 11.5e-6, searching, calibrated)
+    supplied = np.where(active, own + 4 * 20e-6 + 20e-6, 40e-9)
+    return time, {"i(vdda)": -supplied, **outputs, "v(ical)": ical}
+
+
+def test_supply_excludes_delivered_current(tmp_path, capsys):
+    time, record = supply_record(180e-6, 155e-6)
+    write(tmp_path / "supply.txt", time, record)
     post.supply(tmp_path, VDD)
     found = figures(capsys)
     assert found["active_ua"] == pytest.approx(180.0)
+    assert found["active_done_ua"] == pytest.approx(155.0)
+    assert found["comparator_saving_ua"] == pytest.approx(25.0)
     assert found["pd_na"] == pytest.approx(40.0)
+
+
+def test_supply_saving_keeps_its_sign(tmp_path, capsys):
+    time, record = supply_record(150e-6, 170e-6)
+    write(tmp_path / "supply.txt", time, record)
+    post.supply(tmp_path, VDD)
+    assert figures(capsys)["comparator_saving_ua"] == pytest.approx(-20.0)
+
+
+# ----------------------------------------------------------------------------
+# Recalibration with ICALEN low
+# ----------------------------------------------------------------------------
+
+def recal_record(code_low, code_high, ical_off_v=25e-6, saving=20e-6, second_done=True):
+    time = np.arange(0, 77e-6, 10e-9)
+    rst_n = np.where((time > 3.2e-6) & ((time < 43.6e-6) | (time > 44.6e-6)), VDD, 0.0)
+    first = (time > 33.5e-6) & (time < 43.6e-6)
+    second = time > 75.5e-6 if second_done else np.zeros_like(time, dtype=bool)
+    icalen = np.where(time > 39.6e-6, VDD, 0.0)
+    ical = np.where(first & (time < 39.6e-6), ical_off_v, 0.5)
+    supplied = 250e-6 + np.where(first & (time < 39.6e-6), 0.0, saving)
+    code = np.where(time < 43.6e-6, code_low, code_high)
+    columns = {
+        "v(clk)": np.where(np.mod(time - 0.5e-6, 1e-6) < 0.5e-6, VDD, 0.0),
+        "v(rst_n)": rst_n,
+        "v(done)": np.where(first | second, VDD, 0.0),
+        "v(sat)": np.zeros_like(time),
+        "v(ical)": ical,
+        "v(icalen)": icalen,
+        "i(vdda)": -supplied,
+        **{f"v(xdut.b{bit})": VDD * (code.astype(int) >> bit & 1) for bit in range(6)},
+    }
+    return time, columns
+
+
+@pytest.mark.parametrize("low, high", [(29, 31), (31, 29)])
+def test_recalibrate_figures(tmp_path, capsys, low, high):
+    time, columns = recal_record(low, high)
+    write(tmp_path / "recalibrate.txt", time, columns)
+    post.recalibrate(tmp_path, VDD)
+    found = figures(capsys)
+    assert found["code_low"] == low and found["code_high"] == high
+    assert found["code_delta_lsb"] == 2
+    assert found["sat_delta"] == 0
+    assert found["ical_off_na"] == pytest.approx(1.0, rel=1e-3)
+    assert found["icalen_saving_ua"] == pytest.approx(20.0, rel=1e-3)
+    assert found["ical_search_ua"] == pytest.approx(20.0, rel=1e-3)
+
+
+def test_recalibrate_saving_keeps_its_sign(tmp_path, capsys):
+    time, columns = recal_record(30, 30, saving=-5e-6)
+    write(tmp_path / "recalibrate.txt", time, columns)
+    post.recalibrate(tmp_path, VDD)
+    assert figures(capsys)["icalen_saving_ua"] == pytest.approx(-5.0, rel=1e-3)
+
+
+def test_recalibrate_needs_the_second_search(tmp_path):
+    time, columns = recal_record(30, 30, second_done=False)
+    write(tmp_path / "recalibrate.txt", time, columns)
+    with pytest.raises(MeasureError):
+        post.recalibrate(tmp_path, VDD)
+
+
+def test_recalibrate_needs_its_record(tmp_path):
+    with pytest.raises(MeasureError):
+        post.recalibrate(tmp_path, VDD)
 
 
 # ----------------------------------------------------------------------------
@@ -243,11 +317,30 @@ def write_settled(path, finals=SLEEP_FINALS):
     path.write_text(f"{header}\n{row}\n")
 
 
-def wake_from_sleep(tmp_path, capsys, record, finals=SLEEP_FINALS):
+def wake_from_sleep(tmp_path, capsys, record, finals=SLEEP_FINALS, icalen_low=None):
     write(tmp_path / "wake.txt", *record)
     write_settled(tmp_path / "wake_settled.txt", finals)
+    write(tmp_path / "wake_icalen_low.txt", *(icalen_low or record))
+    write_settled(tmp_path / "wake_icalen_low_settled.txt", finals)
     post.wake(tmp_path, VDD)
     return figures(capsys)
+
+
+def test_wake_with_icalen_low_leaves_ical_out(tmp_path, capsys):
+    found = wake_from_sleep(tmp_path, capsys, sleep_record(), icalen_low=sleep_record(slow="v(ical)"))
+    assert found["settle_icalen_low_us"] == pytest.approx(0.02 * math.log(100), abs=0.01)
+
+
+def test_wake_with_icalen_low_times_the_slowest_other_output(tmp_path, capsys):
+    found = wake_from_sleep(tmp_path, capsys, sleep_record(), icalen_low=sleep_record(slow="i(viln)"))
+    assert found["settle_icalen_low_us"] == pytest.approx(0.3 * math.log(100), abs=0.01)
+
+
+def test_wake_needs_its_icalen_low_record(tmp_path):
+    write(tmp_path / "wake.txt", *sleep_record())
+    write_settled(tmp_path / "wake_settled.txt")
+    with pytest.raises(MeasureError):
+        post.wake(tmp_path, VDD)
 
 
 @pytest.mark.parametrize("slow", ["v(ical)", "i(vio2)"])
