@@ -166,7 +166,7 @@ The search keeps the largest code whose current lies below the target, and HALF,
 
 The logic also drives two gates for the core. CMP_PD is high while the restart flag or DONE is high, which covers PD, RST_N low and the two release edges, so the comparator and its bias copy are on only while the search runs. The comparator takes CMP_PD as its power-down, and a transmission gate then cuts its bias pin off its diode, so the reference's 5 uA copy has no path and stops. ICAL_ON is ICALEN or not DONE, so ICAL stays on through every search and, with ICALEN low, goes off once DONE is high. ICAL_ON drives the switch of ICAL's cascode in the mirror. A restart by RST_N turns both back on for the new search.
 
-The two modes after DONE are listed below, with the figures of the supply, recalibrate and wake benches (``signoff sim`` on commit 72dee41 with these changes, extracted core, OTA and comparator schematic).
+The two modes after DONE are listed below, with the figures of the supply, recalibrate and wake benches (``signoff sim`` at each CI corner on the code of commit e3ac4c1, extracted core, OTA and comparator schematic).
 
 .. list-table::
    :header-rows: 1

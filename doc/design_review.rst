@@ -207,6 +207,11 @@ The plan was reviewed against the specification before design work, by hand calc
      - low
      - The comments give I_R / 4 (5 uA) and 2 uA.
      - reading of the file.
+   * - R37
+     - The ICALEN-low mode had no row that a broken switch fails. A switch gated by ICALEN alone turns ICAL off during the search, which then ends at code 63 with SAT high, and the supply row, which subtracts ICAL's own current, reads the same with ICAL on or off.
+     - medium
+     - ICAL's switch follows ICALEN or not DONE (the logic's ICAL_ON). The recalibrate bench boots with ICALEN low and restarts the search by RST_N with ICALEN high, and its rows hold the code and SAT of both searches equal at every corner, ICAL's pin current after DONE under 10 nA, the raw VDDA current 18 to 22 uA lower, and ICAL's pin at 19 to 21 uA just before DONE. The planted fault ical_switch_icalen_only gates the switch by ICALEN alone.
+     - recalibrate bench: codes 29, 43 and 16 in both searches at tt, ss_cold and ff_hot, ICAL's pin under 0.3 nA after DONE, 19.9 to 20.0 uA of VDDA saved. With the fault ICAL reads 0 uA before DONE, the ICALEN-low search ends at code 63 with SAT high against 29, and icalen_low_search_ical fails (``signoff run --only faults`` on commit e3ac4c1's code).
    * - R40
      - The Miller capacitor did not set the loop's margin. At a tenth of its area every row passed (54.3 against 52.9 deg at ss_cold), and its comment claimed 60 deg.
      - medium
