@@ -46,6 +46,7 @@ SOURCES = {
     "refloop":        (CHAIN,                                       "schematic"),
     "calibrate":      (CHAIN,                                       "schematic"),
     "calibrate_pd":   (CHAIN,                                       "schematic"),
+    "recalibrate":    (CHAIN,                                       "schematic"),
     "trim":           (CHAIN,                                       "schematic"),
     "trim_half":      (CHAIN,                                       "schematic"),
     "saturation":     (CHAIN,                                       "schematic"),

@@ -186,7 +186,7 @@ The plan was reviewed against the specification before design work, by hand calc
      - The wake bench's 40 us of power-down left the floating VDDI and the gate lines tied to it warm. From the operating point with PD high, ICAL settled in 2.02 us at ss_cold and IOUT1 to IOUT4 overshot by 17.5% at ff_hot, because the sum line VS restarted from wherever leakage had left it. After 40 us of power-down the LNA then settled in 1.86 us and the outputs in 1.48 us at ss_cold, because the replica's drain started below VSSA.
      - high
      - PD grounds VP and VS, so every wake-up starts from one state. The reference's PMOS units have a quarter of their gate area at the same W/L. A booster on the mirror's gate line sinks about twice I_R until a small copy of a unit carries I_R / 10. The OTA holds the replica's drain at VDDA in power-down. The mirror's wake-up clamp, which passes the gate line's charge into the DAC's gate line while the reference starts, is 8 um wide instead of 1 um (failure note 9.4). The attempts that were not kept are in the failure notes (reference 1.8, OTA 4.12, mirror 9.1 to 9.3).
-     - wake bench from the operating point with PD high at the calibrated code (row wake_settling), wake_short after 40 us of power-down (row wake_short_settling), and the rows wake_outputs_settling, wake_outputs_overshoot and their wake_short twins at the CI corners: ICAL 1.60, 1.73 and 1.48 us from the sleep state at tt, ss_cold and ff_hot (1.61, 1.74 and 1.48 us after 40 us of power-down), IOUT1 to IOUT4 0.95 us at most with 3.75% of overshoot at most (CI run on commit eaf023f). The design target of 1.8 us is met at every crossing (1.75 us at worst from the sleep state, 1.76 us after 40 us of power-down, seabias corner crossings, sweep on commit 26b0839).
+     - wake bench from the operating point with PD high at the calibrated code (row wake_settling), wake_short after 40 us of power-down (row wake_short_settling), and the rows wake_outputs_settling, wake_outputs_overshoot and their wake_short twins at the CI corners: ICAL 1.60, 1.73 and 1.48 us from the sleep state at tt, ss_cold and ff_hot (1.61, 1.74 and 1.48 us after 40 us of power-down), IOUT1 to IOUT4 0.95 us at most with 3.75% of overshoot at most (CI run on commit eaf023f). With the comparator gated after DONE, the CI run on commit bfaf547 read 1.55, 1.69 and 1.41 us (1.55, 1.71 and 1.41 us after 40 us of power-down). The design target of 1.8 us is met at every crossing (1.75 us at worst from the sleep state, 1.76 us after 40 us of power-down, seabias corner crossings, sweep on commit 26b0839).
    * - R32
      - With its input pair at 200 um2 each, the comparator's offset sigma read 1.38 to 1.41 mV on the model bench against the 1 mV budget.
      - medium

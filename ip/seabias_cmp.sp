@@ -25,10 +25,10 @@ XMT  TAIL IBD VDDA VDDA sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.5
 * The bias copy from the reference is cut off at the pin while PD is high,
 * because the pull-up alone would let the reference's sink draw its 5 uA
 * through it once the logic gates the comparator after DONE. The pin then
-* falls to VSSA and the sink carries nothing. Both halves pass the diode's
-* 0.8 to 1.2 V at every corner.
-XSBN IBCMP PDB IBD VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58          $ a few kohm at 5 uA
-XSBP IBCMP PD  IBD VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* falls to VSSA and the sink carries nothing. The diode sits at 0.41, 0.69
+* and 0.95 V at ss_cold, tt and ff_hot, where the gate drops 17 to 54 mV.
+XSBN IBCMP PDB IBD VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58          $ passes the low end
+XSBP IBCMP PD  IBD VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58          $ passes the high end
 
 * input pair, 450 um2 each, the larger share of the 1 mV offset budget
 XP1  A INP TAIL VDDA sky130_fd_pr__pfet_01v8_lvt w=60 l=7.5 ad=17.4 as=17.4 pd=120.58 ps=120.58

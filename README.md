@@ -64,25 +64,25 @@ The rows of the specification are given below.
 |---|---|---|---|---|---|---|---|---|
 | calibrated bias at typical: worst error of IOUT1 to IOUT4 and the LNA current | at most 4 | 0.487 | 0.487 | – | – | % | extracted core, OTA and comparator schematic | met |
 | calibrated bias at every corner: worst error of IOUT1 to IOUT4 and the LNA current | at most 4 | 0.582 | 0.487 | 0.582 | 0.355 | % | extracted core, OTA and comparator schematic | met |
-| current through the precision resistor after trim, at the calibration temperature (16 samples) | -4 to 4 | -0.849 | -0.237 to 0.644 | -0.539 to 0.654 | -0.849 to 0.510 | % | extracted core, OTA and comparator schematic | met |
-| reported: the same current at the reset code, before the search (16 samples) | reported | -19.3 to 27.4 | -2.86 to 6.83 | -19.3 to -8.98 | 17.7 to 27.4 | % | extracted core, OTA and comparator schematic | reported |
+| current through the precision resistor after trim, at the calibration temperature (16 samples) | -4 to 4 | 0.843 | -0.772 to 0.658 | -0.494 to 0.677 | -0.823 to 0.843 | % | extracted core, OTA and comparator schematic | met |
+| reported: the same current at the reset code, before the search (16 samples) | reported | -20.2 to 28.3 | -3.79 to 7.78 | -20.2 to -7.80 | 16.7 to 28.3 | % | extracted core, OTA and comparator schematic | reported |
 | 1 MHz clock cycles from reset release to the latched code | at most 80 | 31 | 31 | 31 | 31 | cycles | extracted core, OTA and comparator schematic | met |
-| every output within 1% of its final value after power-down, retained code | at most 2 | 1.73 | 1.60 | 1.73 | 1.48 | us | extracted core, OTA and comparator schematic | met |
-| sigma of the output-to-output difference, fixed seeds (sigma of 30 samples) | at most 1.5 | 1.01 | 0.891 | 1.01 | 0.813 | % | extracted core, OTA and comparator schematic | met |
-| analog supply current in power-down, binding at ff_hot | at most 100 | 3.52 | 2.56 | 0.885 | 3.52 | nA | extracted core, OTA and comparator schematic | met |
+| every output within 1% of its final value after power-down, retained code | at most 2 | 1.69 | 1.55 | 1.69 | 1.41 | us | extracted core, OTA and comparator schematic | met |
+| sigma of the output-to-output difference, fixed seeds (sigma of 30 samples) | at most 1.5 | 0.853 | 0.746 | 0.853 | 0.677 | % | extracted core, OTA and comparator schematic | met |
+| analog supply current in power-down, binding at ff_hot | at most 100 | 3.58 | 2.24 | 1.17 | 3.58 | nA | extracted core, OTA and comparator schematic | met |
 | analog supply current, excluding the delivered output currents | at most 300 | 250 | 250 | – | – | uA | extracted core, OTA and comparator schematic | met |
 | gate-line loop with the replica, 10 pF and the LNA | at least 45 | 69.2 | 72.7 | 76.8 | 69.2 | deg | extracted core, OTA and comparator schematic | met |
 | 1 when the reference reaches its operating current after every ramp and wake | at least 1 | 1 | 1 | 1 | 1 |  | extracted layout | met |
 | calibrated code of the model against the transistors | at most 1 | 0 | 0 | 0 | 0 | LSB | model | met |
 | drift after calibration at 27 C, 0 to 85 C | -6 to 6 | 1.36 | 1.36 | – | – | % | model | met, stretch |
-| reported: model estimate over many mismatch draws | reported | 100 | 100 | 100 | 100 | % | model | reported |
+| reported: model estimate over many mismatch draws | reported | 100.0 to 100 | 100.0 | 100.0 | 100 | % | model | reported |
 | self-checking SAR bench, failed checks | at most 0 | 0 | 0 | – | – |  | RTL | met |
 | Icarus reset test, outputs unknown after reset | at most 0 | 0 | 0 | – | – |  | RTL | met |
 | routed SAR, router violations | at most 0 | 0 | 0 | – | – |  | routed netlist | met |
 | SAR setup slack, slow and fast corners, 5% derate | at least 0 | 19.5 | 19.5 | – | – | ns | routed netlist | met |
-| SAR hold slack, slow and fast corners, 5% derate | at least 0 | 0.228 | 0.228 | – | – | ns | routed netlist | met |
+| SAR hold slack, slow and fast corners, 5% derate | at least 0 | 0.234 | 0.234 | – | – | ns | routed netlist | met |
 | derate applied in the SAR timing | at least 5 | 5 | 5 | – | – | % | routed netlist | met |
-| reported: SAR leakage from the cell library | reported | 0.619 | 0.619 | – | – | nW | routed netlist | reported |
+| reported: SAR leakage from the cell library | reported | 0.653 | 0.653 | – | – | nW | routed netlist | reported |
 
 The rows below are the project's own, on the blocks and the margins of the design.
 
@@ -96,6 +96,11 @@ The rows below are the project's own, on the blocks and the margins of the desig
 | bench LNA's own drain inside the VDSENSE range of 0.45 V to VDDA - 0.95 V, least distance to either end | at least 0 | 0.0326 | 0.121 | 0.0326 | 0.206 | V | extracted core, OTA and comparator schematic | met |
 | code after 40 us of power-down against the code before it | 0 | 0 | 0 | 0 | 0 | LSB | extracted core, OTA and comparator schematic | met |
 | LNA drain when PD falls, showing that the wake-up starts from a drifted drain | reported | 0.902 to 1.19 | 1.06 | 0.902 | 1.19 | V | extracted core, OTA and comparator schematic | reported |
+| code of a boot with ICALEN low against the code that a restart by RST_N after DONE finds with ICALEN high | 0 | 0 | 0 | 0 | 0 | LSB | extracted core, OTA and comparator schematic | met |
+| SAT of the same two searches, one against the other | 0 | 0 | 0 | 0 | 0 |  | extracted core, OTA and comparator schematic | met |
+| ICAL's pin current in the last microsecond before DONE with ICALEN low, on while the search runs | 19 to 21 | 20.0 | 20.0 | – | – | uA | extracted core, OTA and comparator schematic | met |
+| ICAL's pin current after DONE with ICALEN low | at most 10 | -0.0564 | -0.128 | -0.0564 | -0.279 | nA | extracted core, OTA and comparator schematic | met |
+| raw VDDA current after DONE with ICALEN high over that with ICALEN low, ICAL's 20 uA | 18 to 22 | 19.9 | 20.0 | 19.9 | 19.9 | uA | extracted core, OTA and comparator schematic | met |
 | code after a 0.3 us PD pulse inside the MSB trial against a clean boot | at most 1 | 0 | 0 | – | – | LSB | extracted core, OTA and comparator schematic | met |
 | SAT after a normal calibration | at most 0 | 0 | 0 | 0 | 0 |  | extracted core, OTA and comparator schematic | met |
 | DONE after a calibration with the precision resistor open | at least 1 | 1 | 1 | 1 | 1 |  | extracted core, OTA and comparator schematic | met |
@@ -106,7 +111,7 @@ The rows below are the project's own, on the blocks and the margins of the desig
 | output after trim against a threshold 0.7 LSB above code 3, HALF on | -0.5 to 0.5 | -0.219 | -0.219 | – | – | LSB | extracted core, OTA and comparator schematic | met |
 | output after trim against a threshold 0.3 LSB above code 60, HALF on | -0.5 to 0.5 | 0.184 | 0.184 | – | – | LSB | extracted core, OTA and comparator schematic | met |
 | output after trim against a threshold 0.7 LSB above code 60, HALF on | -0.5 to 0.5 | -0.216 | -0.216 | – | – | LSB | extracted core, OTA and comparator schematic | met |
-| largest VG while PD is high, after 2 us | at most 10 | 0.00119 | 0.00119 | 0.000290 | 0.00110 | mV | extracted core, OTA and comparator schematic | met |
+| largest VG while PD is high, after 2 us | at most 10 | 0.00119 | 0.00119 | 0.000323 | 0.00110 | mV | extracted core, OTA and comparator schematic | met |
 | latch clock edges while PD is high with STROBE pulsing | at most 0 | 0 | 0 | 0 | 0 |  | extracted core, OTA and comparator schematic | met |
 | latch clock edges before PD with STROBE pulsing, so that the gating row sees a live strobe | at least 1 | 10 | 10 | 10 | 10 |  | extracted core, OTA and comparator schematic | met |
 | reference CTAT loop, probed between X and MNA's gate, whole chain in place | at least 45 | 58.3 | 59.7 | 63.5 | 58.3 | deg | extracted core, OTA and comparator schematic | met |
@@ -118,23 +123,26 @@ The rows below are the project's own, on the blocks and the margins of the desig
 | comparator input offset from a slow ramp, no mismatch | reported | 0.103 to 0.105 | 0.104 | 0.105 | 0.103 | mV | extracted reference, comparator schematic | reported |
 | least voltage across the comparator's tail with the inputs at 0.5 V | at least 0.15 | 0.223 | 0.500 | 0.223 | 0.763 | V | extracted reference, comparator schematic | met |
 | I_T into the mirror input at code 63 over I_T at code 0 | at least 2.25 | 2.30 | 2.30 | 2.30 | 2.30 |  | extracted layout | met |
-| worst of IOUT1 to IOUT4 against 20 uA at the trimmed code (16 samples) | -4 to 4 | 2.13 | -1.49 to 2.13 | -2.02 to 1.85 | -1.62 to 1.34 | % | extracted core, OTA and comparator schematic | met |
-| reported: share of samples whose LNA current is more than 4% off its target (mean of 16 samples) | reported | 0.750 | 0.750 | 0.750 | 0.750 |  | extracted core, OTA and comparator schematic | reported |
-| reported: share of samples whose LNA current is more than 10% off its target (mean of 16 samples) | reported | 0.250 to 0.312 | 0.250 | 0.250 | 0.312 |  | extracted core, OTA and comparator schematic | reported |
+| worst of IOUT1 to IOUT4 against 20 uA at the trimmed code (16 samples) | -4 to 4 | -2.51 | -2.51 to 1.76 | -2.40 to 2.06 | -2.14 to 1.70 | % | extracted core, OTA and comparator schematic | met |
+| reported: share of samples whose LNA current is more than 4% off its target (mean of 16 samples) | reported | 0.750 to 0.812 | 0.750 | 0.750 | 0.812 |  | extracted core, OTA and comparator schematic | reported |
+| reported: share of samples whose LNA current is more than 10% off its target (mean of 16 samples) | reported | 0.312 | 0.312 | 0.312 | 0.312 |  | extracted core, OTA and comparator schematic | reported |
 | least VSD above VDSAT of the mirror's lower devices at the code that the search finds | at least 0.05 | 0.0634 | 0.111 | 0.0634 | 0.165 | V | extracted core, OTA and comparator schematic | met |
 | ICAL against the mean of IOUT1 to IOUT4 at the code that the search finds, no mismatch | -0.2 to 0.2 | 0.0707 | 0.0255 | 0.0707 | 0.0118 | % | extracted core, OTA and comparator schematic | met |
-| slowest of IOUT1 to IOUT4 within 1% after the sleep state | at most 1.2 | 0.949 | 0.571 | 0.949 | 0.430 | us | extracted core, OTA and comparator schematic | met |
-| largest overshoot of IOUT1 to IOUT4 after the sleep state | at most 5 | 3.75 | 0.0477 | 3.75 | 0.115 | % | extracted core, OTA and comparator schematic | met |
-| reported: largest overshoot of the LNA current after the sleep state | reported | 5.71 to 8.19 | 7.49 | 5.71 | 8.19 | % | extracted core, OTA and comparator schematic | reported |
-| every output within 1% after 40 us of power-down, retained code | at most 2 | 1.74 | 1.61 | 1.74 | 1.48 | us | extracted core, OTA and comparator schematic | met |
-| slowest of IOUT1 to IOUT4 within 1% after 40 us of power-down | at most 1.2 | 0.940 | 0.577 | 0.940 | 0.399 | us | extracted core, OTA and comparator schematic | met |
-| largest overshoot of IOUT1 to IOUT4 after 40 us of power-down | at most 5 | 3.59 | 0.000874 | 3.59 | 0.000958 | % | extracted core, OTA and comparator schematic | met |
+| slowest of IOUT1 to IOUT4 within 1% after the sleep state | at most 1.2 | 0.951 | 0.573 | 0.951 | 0.428 | us | extracted core, OTA and comparator schematic | met |
+| largest overshoot of IOUT1 to IOUT4 after the sleep state | at most 5 | 3.72 | 0.0332 | 3.72 | 0.0826 | % | extracted core, OTA and comparator schematic | met |
+| reported: largest overshoot of the LNA current after the sleep state | reported | 5.71 to 8.19 | 7.50 | 5.71 | 8.19 | % | extracted core, OTA and comparator schematic | reported |
+| slowest of IOUT1 to IOUT4 and the LNA current within 1% after the sleep state, ICAL's unit off as ICALEN low leaves it | at most 1.8 | 1.33 | 0.842 | 1.33 | 0.514 | us | extracted core, OTA and comparator schematic | met |
+| every output within 1% after 40 us of power-down, retained code | at most 2 | 1.71 | 1.55 | 1.71 | 1.41 | us | extracted core, OTA and comparator schematic | met |
+| slowest of IOUT1 to IOUT4 within 1% after 40 us of power-down | at most 1.2 | 0.943 | 0.573 | 0.943 | 0.399 | us | extracted core, OTA and comparator schematic | met |
+| largest overshoot of IOUT1 to IOUT4 after 40 us of power-down | at most 5 | 3.59 | 0.000791 | 3.59 | 0.00126 | % | extracted core, OTA and comparator schematic | met |
 | active current with the bench LNA twice as wide, which must not move it | reported | 250 | 250 | – | – | uA | extracted core, OTA and comparator schematic | reported |
-| power-down current with the bench LNA twice as wide, which must not move it | reported | 3.65 | – | – | 3.65 | nA | extracted core, OTA and comparator schematic | reported |
-| share of model draws with ICAL and IOUT1 to IOUT4 within 4% after trim and SAT low | at least 99 | 100 | 100 | 100 | 100 | % | model | met |
-| comparator offset sigma over 24 instances with mismatch | at most 1 | 0.955 | 0.936 | 0.955 | 0.936 | mV | model | met |
-| reported: share of model draws with the LNA current within 4% of its target | reported | 28.4 to 29.6 | 28.9 | 29.6 | 28.4 | % | model | reported |
-| reported: share of model draws with the LNA current within 10% of its target | reported | 63.8 to 65.9 | 64.8 | 65.9 | 63.8 | % | model | reported |
+| power-down current with the bench LNA twice as wide, which must not move it | reported | 3.81 | – | – | 3.81 | nA | extracted core, OTA and comparator schematic | reported |
+| VDDA current that the comparator and its bias copy stop drawing once DONE is high | at least 15 | 20.2 | 24.5 | 20.2 | 30.3 | uA | extracted core, OTA and comparator schematic | met |
+| reported: active current after DONE, comparator gated, excluding the delivered output currents | reported | 189 to 272 | 226 | 189 | 272 | uA | extracted core, OTA and comparator schematic | reported |
+| share of model draws with ICAL and IOUT1 to IOUT4 within 4% after trim and SAT low | at least 99 | 100.0 | 100.0 | 100.0 | 100 | % | model | met |
+| comparator offset sigma over 24 instances with mismatch | at most 1 | 0.966 | 0.966 | 0.966 | 0.940 | mV | model | met |
+| reported: share of model draws with the LNA current within 4% of its target | reported | 22.0 to 23.1 | 22.6 | 23.1 | 22.0 | % | model | reported |
+| reported: share of model draws with the LNA current within 10% of its target | reported | 51.7 to 53.8 | 52.6 | 53.8 | 51.7 | % | model | reported |
 | reported: IOUT1 current noise from 1 kHz to 10 MHz, .noise estimate with the code held | reported | 17.6 to 18.6 | 18.4 | 17.6 | 18.6 | nA | model | reported |
 | reported: VG voltage noise from 1 kHz to 10 MHz, .noise estimate with the code held | reported | 414 to 450 | 442 | 414 | 450 | uV | model | reported |
 
@@ -142,9 +150,9 @@ Each drawn block is also signed off alone on its extracted layout, with the rows
 
 | Characteristic | Limit | Worst | tt | ss_cold | ff_hot | Unit | Source | Status |
 |---|---|---|---|---|---|---|---|---|
-| seabias_dac: worst step of the 64 codes against one LSB, I_R from the reference, into the mirror input (16 samples) | -0.5 to 0.5 | -0.372 | -0.317 to 0.189 | -0.372 to 0.224 | -0.276 to 0.163 | LSB | extracted layout | met |
+| seabias_dac: worst step of the 64 codes against one LSB, I_R from the reference, into the mirror input (16 samples) | -0.5 to 0.5 | -0.373 | -0.317 to 0.189 | -0.373 to 0.224 | -0.276 to 0.163 | LSB | extracted layout | met |
 | seabias_dac: output into the mirror input at code 63 over the output at code 0 | at least 2.25 | 2.30 | 2.30 | 2.30 | 2.30 |  | extracted layout | met |
-| seabias_mirror: IOUT1 against IOUT4 on the extracted layout, sigma of 30 samples | at most 1.5 | 0.736 | 0.635 | 0.736 | 0.574 | % | extracted layout | met |
+| seabias_mirror: IOUT1 against IOUT4 on the extracted layout, sigma of 30 samples | at most 1.5 | 0.882 | 0.766 | 0.882 | 0.694 | % | extracted layout | met |
 | seabias_ref: untrimmed reference current I_R on the extracted layout, inside the trim DAC's reach | 15.2 to 31.7 | 17.8 | 20.7 | 17.8 | 24.5 | uA | extracted layout | met |
 
 The rows below come from a configuration run at corners of its own, which are the columns of its table.
@@ -155,10 +163,10 @@ The rows below come from a configuration run at corners of its own, which are th
 | seabias_loop: replica drain against VDSENSE at the calibrated code, every VDSENSE level | -10 to 10 | 1.87 | 1.87 | 0.648 | mV | extracted core, OTA and comparator schematic | met |
 | seabias_loop: gate-line loop gain at DC over the 90 times the replica's gain that holds its drain within 10 mV, every VDSENSE level | at least 0 | 4.37 | 4.37 | 17.7 | dB | extracted core, OTA and comparator schematic | met |
 | seabias_loop: gate-line loop unity-gain frequency at the calibrated code, inside the band of the loop analysis | 1.5 to 7.5 | 2.93 | 2.93 | 5.99 | MHz | extracted core, OTA and comparator schematic | met |
-| seabias_loop: gate-line loop phase margin at the midscale code that the search starts from | at least 45 | 63.3 | 63.3 | 65.6 | deg | extracted core, OTA and comparator schematic | met |
+| seabias_loop: gate-line loop phase margin at the midscale code that the search starts from | at least 45 | 63.4 | 63.4 | 65.6 | deg | extracted core, OTA and comparator schematic | met |
 | seabias_loop: bench LNA's own drain inside the VDSENSE range of 0.45 V to VDDA - 0.95 V, least distance to either end | at least 0 | 0.0455 | 0.0953 | 0.0455 | V | extracted core, OTA and comparator schematic | met |
-| seabias_loop: reported: least VDDA - VG over fixed-seed samples, calibrated code (16 samples) | reported | 0.108 to 0.356 | 0.108 to 0.356 | – | V | extracted core, OTA and comparator schematic | reported |
-| seabias_loop: reported: replica drain against VDSENSE over fixed-seed samples, calibrated code (16 samples) | reported | -1.42 to 5.41 | -1.42 to 5.41 | – | mV | extracted core, OTA and comparator schematic | reported |
+| seabias_loop: reported: least VDDA - VG over fixed-seed samples, calibrated code (16 samples) | reported | 0.168 to 0.346 | 0.168 to 0.346 | – | V | extracted core, OTA and comparator schematic | reported |
+| seabias_loop: reported: replica drain against VDSENSE over fixed-seed samples, calibrated code (16 samples) | reported | -1.58 to 4.82 | -1.58 to 4.82 | – | mV | extracted core, OTA and comparator schematic | reported |
 
 <!-- end of characteristics -->
 
@@ -174,7 +182,7 @@ Every bench was also run at the crossings of process, supply, temperature and pa
 
 Five planted faults are listed as [[fault]] entries, and each is caught in CI. They are a DAC unit whose drain is left off its bus in the layout (LVS of seabias_dac), the reference's start-up injector removed from schematic and layout (reference_startup), one device of the comparator's input pair at half width (calibration_yield_outputs; in a run of the model bench on a patched copy the offset reads -86.25 mV at tt, the model's code moves from 32 to 18 with the transistors', and the outputs' yield falls to 0), HALF never set by the logic (logic_bench), and the gate-line OTA's Miller capacitor at a tenth of its area (ota_unity_gain; the loop crosses unity at 8.5 to 10.9 MHz). A sixth, two sites of the DAC array exchanged so that bit 0 leaves the centre, passes LVS and every row, so tests/test_arrangement.py applies it to a copy of the layout script and checks that the arrangement check of the drawn GDS (layout/arrangement.py) refuses it.
 
-The whole CI run (`.ci/run` on a clean clone with an empty HOME and the shared folder beside it, 8 cores, commit eaf023f) took 1243 s and ended SIGNOFF PASS on all five configurations, which is still over the 20 minutes that CI aims at. Of that, the spec check of signoff/seabias.toml took 690 s, its planted faults 125 s, the spec check of signoff/seabias_dac.toml 300 s and that of signoff/seabias_loop.toml 81 s. The seabias spec check is bound by the ngspice time of its benches over 8 cores. The mirror bench's 93 runs take about 1100 s of it, because the calibration search of each run needs seven operating points with gmin stepping, and the DAC's own configuration needs the same stepping at each of its 64 codes. Newton's method does not follow even a 20 uV step of VDDA on the reference from a converged point, so neither a DC sweep nor a search can continue from the previous solution. Gmin steps of 100 instead of 1000 cut the trim bench by about a quarter with the same results, but on the DAC they landed 5 of 17 mismatch samples at ss_cold on a wrong operating point (a step error of 72 LSB), so the DAC and mirror benches keep steps of 1000. KLU slowed the logic-driven transients by a factor of more than six, and running the configurations side by side (1675 s) or the saturation and PD-pulse boots side by side within their benches slowed the spec check, so neither was kept. The model bench runs its independent ngspice runs two at a time, which cut its planted fault's check from 237 to 125 s.
+The whole CI run (`.ci/run` on a clean clone with an empty HOME and the shared folder beside it, 8 cores, commit bfaf547) took 1548 s and ended SIGNOFF PASS on all five configurations, which is over the 20 minutes that CI aims at. Of that, the spec check of signoff/seabias.toml took 880 s, its planted faults 231 s and the spec check of signoff/seabias_dac.toml 280 s. The run on commit eaf023f, before the ICALEN-low mode, took 1243 s (690 s, 125 s and 300 s). The recalibrate bench, two searches in one 77 us boot at each CI corner, and its planted fault added about 300 s. The seabias spec check is bound by the ngspice time of its benches over 8 cores. The mirror bench's 93 runs take about 1100 s of it, because the calibration search of each run needs seven operating points with gmin stepping, and the DAC's own configuration needs the same stepping at each of its 64 codes. Newton's method does not follow even a 20 uV step of VDDA on the reference from a converged point, so neither a DC sweep nor a search can continue from the previous solution. Gmin steps of 100 instead of 1000 cut the trim bench by about a quarter with the same results, but on the DAC they landed 5 of 17 mismatch samples at ss_cold on a wrong operating point (a step error of 72 LSB), so the DAC and mirror benches keep steps of 1000. KLU slowed the logic-driven transients by a factor of more than six. Running the configurations side by side (1675 s), the DAC's configuration on six cores beside the small ones on two (1323 s against 1243 s), and the saturation and PD-pulse boots side by side within their benches all slowed the run, so none was kept. The model bench runs its independent ngspice runs two at a time, which shortens its planted fault's check.
 
 ## 3. Unit finger and current density
 
