@@ -117,12 +117,13 @@ def recalibrate(folder, vdd):
         raise MeasureError("ICALEN or the second reset comes too soon for a settled window")
     if time[-1] < second_done + 0.5e-6:
         raise MeasureError("the record ends before the second search's code settles")
-    before = restart - 0.1e-6
+    before = restart - RECAL_GUARD
     check = (first_done - RECAL_GUARD - 1e-6, first_done - RECAL_GUARD)
     show("ical_search_ua", window_mean(time, record["v(ical)"], *check) / RCAL_OHM * 1e6)
-    show("code_low", code_at(time, record, before, vdd))
-    show("code_high", code_at(time, record, time[-1], vdd))
-    show("code_delta_lsb", abs(code_at(time, record, time[-1], vdd) - code_at(time, record, before, vdd)))
+    code_low, code_high = code_at(time, record, before, vdd), code_at(time, record, time[-1], vdd)
+    show("code_low", code_low)
+    show("code_high", code_high)
+    show("code_delta_lsb", abs(code_high - code_low))
     sat_low = int(record["v(sat)"][time.searchsorted(before)] > half)
     sat_high = int(record["v(sat)"][-1] > half)
     show("sat_delta", abs(sat_high - sat_low))
@@ -213,23 +214,23 @@ def wake_figures(time, signals, settled, wake_up):
     print(f"slowest output: {slowest}")
 
 
+def wake_from_sleep(folder, stem, vdd):
+    """One transient from the operating point with PD high and its settled point."""
+    time, record = read_wrdata(folder / f"{stem}.txt", WAKE_NAMES)
+    point = read_point(folder / f"{stem}_settled.txt", ["v(ical)", *OUTPUTS, "i(viln)"])
+    if record["v(pd)"][0] < vdd / 2:
+        raise MeasureError(f"{stem}: the transient does not start with PD high")
+    wake_up = first_crossing(time, record["v(pd)"], vdd / 2, rising=False)
+    return time, wake_signals(record), wake_signals(point), wake_up
+
+
 def wake(folder, vdd):
     """Wake-up from the operating point with PD high, against the settled point at the same code."""
-    time, record = read_wrdata(folder / "wake.txt", WAKE_NAMES)
-    point = read_point(folder / "wake_settled.txt", ["v(ical)", *OUTPUTS, "i(viln)"])
-    if record["v(pd)"][0] < vdd / 2:
-        raise MeasureError("the transient does not start with PD high")
-    wake_up = first_crossing(time, record["v(pd)"], vdd / 2, rising=False)
-    settled = wake_signals(point)
-    wake_figures(time, wake_signals(record), settled, wake_up)
+    time, signals, settled, wake_up = wake_from_sleep(folder, "wake", vdd)
+    wake_figures(time, signals, settled, wake_up)
 
     # the same wake-up with ICAL's unit off, as ICALEN low leaves it
-    time, record = read_wrdata(folder / "wake_icalen_low.txt", WAKE_NAMES)
-    point = read_point(folder / "wake_icalen_low_settled.txt", ["v(ical)", *OUTPUTS, "i(viln)"])
-    if record["v(pd)"][0] < vdd / 2:
-        raise MeasureError("the ICALEN-low transient does not start with PD high")
-    wake_up = first_crossing(time, record["v(pd)"], vdd / 2, rising=False)
-    signals, settled = wake_signals(record), wake_signals(point)
+    time, signals, settled, wake_up = wake_from_sleep(folder, "wake_icalen_low", vdd)
     others = [name for name in signals if name != "ical"]
     times = [settle_time(time, signals[name], settled[name], WAKE_TOLERANCE, wake_up) for name in others]
     show("settle_icalen_low_us", max(times) * 1e6)

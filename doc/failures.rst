@@ -40,6 +40,9 @@ Each failure below was met in a simulation of the schematic, or of the extracted
 2.2 Well slivers and tap contacts out of step in the drawn switch row
    The switch row's n-well stopped just short of the n-taps' own wells (nwell.1, nwell.2a), and its side tap columns overlapped the array's ring with contacts off its pitch (licon.1, licon.2, ct.2). The well is drawn out to the n-taps' edges, and the side columns stop where the ring begins.
 
+2.3 Wrong operating points with a finer gmin step
+   With gmin stepped a hundredfold instead of a thousandfold and the KLU solver, the DAC bench at ss_cold put 5 of 17 mismatch samples on a wrong operating point at one or two codes (38 uA against 22 uA, a step error of 72 LSB), where dynamic and true gmin stepping and source stepping failed and the pseudo-transient fallback ended elsewhere (signoff sim of the dac bench on the extracted DAC, reference and mirror). The DAC and mirror benches keep steps of a thousandfold with the default solver, and the row dac_step_error would catch such a point.
+
 3. Comparator
 =============
 
