@@ -252,6 +252,34 @@ def wake_short(folder, vdd):
     show("lna_drain_pd_v", float(record["v(vdsense)"][time.searchsorted(wake_up) - 1]))
 
 
+# PD pulses of the wake_pulse bench, by record name, and how far the pulse
+# seen on the PD pin may stray from its width
+PULSE_WIDTHS = {"100n": 0.1e-6, "300n": 0.3e-6, "1u": 1e-6}
+PULSE_SLACK = 20e-9
+
+
+def wake_pulse(folder, vdd):
+    """Wake-up after PD pulses of each width from the operating point with PD low, against that point."""
+    settled = wake_signals(read_point(folder / "wake_pulse_settled.txt", ["v(ical)", *OUTPUTS, "i(viln)"]))
+    worst = {}
+    for tag, width in PULSE_WIDTHS.items():
+        time, record = read_wrdata(folder / f"wake_pulse_{tag}.txt", WAKE_NAMES)
+        if record["v(pd)"][0] > vdd / 2:
+            raise MeasureError(f"wake_pulse_{tag}: the transient does not start with PD low")
+        sleep = first_crossing(time, record["v(pd)"], vdd / 2)
+        wake_up = first_crossing(time, record["v(pd)"], vdd / 2, rising=False, after=sleep)
+        if abs(wake_up - sleep - width) > PULSE_SLACK:
+            raise MeasureError(f"wake_pulse_{tag}: PD is high for {(wake_up - sleep) * 1e9:.0f} ns, "
+                               f"not {width * 1e9:.0f} ns")
+        signals = wake_signals(record)
+        times = {name: settle_time(time, signals[name], settled[name], WAKE_TOLERANCE, wake_up) for name in signals}
+        slowest = max(times, key=times.get)
+        show(f"settle_{tag}_us", times[slowest] * 1e6)
+        print(f"slowest output after {tag}: {slowest}")
+        worst[tag] = times[slowest]
+    show("settle_us", max(worst.values()) * 1e6)
+
+
 CODES = 64
 
 
@@ -270,7 +298,7 @@ def dac(folder, vdd):
 
 
 BENCHES = {"calibrate": calibrate, "recalibrate": recalibrate, "dac": dac, "powerdown": powerdown, "mirror": mirror, "supply": supply, "wake": wake,
-           "wake_short": wake_short}
+           "wake_short": wake_short, "wake_pulse": wake_pulse}
 
 
 def main(argv):

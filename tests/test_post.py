@@ -383,6 +383,69 @@ def test_wake_from_sleep_to_a_wrong_level_never_settles(tmp_path, capsys):
     assert found["settle_us"] > 3.9
 
 
+def pulse_record(width, slow="v(ical)", tau=300e-9):
+    """PD low from the start, high from 0.2 us for width; the outputs fall in PD and rise after it."""
+    time = np.arange(0, 5.2e-6 + width, 2e-9)
+    asleep = (time > 0.2e-6) & (time < 0.2e-6 + width)
+    since = np.clip(time - 0.2e-6 - width, 0, None)
+    columns = {"v(pd)": np.where(asleep, VDD, 0.0), "v(vdsense)": np.full(len(time), 0.6)}
+    for name, final in SLEEP_FINALS.items():
+        shape = 1 - np.exp(-since / (tau if name == slow else 20e-9))
+        columns[name] = np.where(time < 0.2e-6, final, np.where(asleep, 0.0, final * shape))
+    return time, columns
+
+
+def wake_after_pulses(tmp_path, capsys, records):
+    write_settled(tmp_path / "wake_pulse_settled.txt")
+    for tag, record in records.items():
+        write(tmp_path / f"wake_pulse_{tag}.txt", *record)
+    post.wake_pulse(tmp_path, VDD)
+    return figures(capsys)
+
+
+def pulse_records(**slow):
+    return {tag: pulse_record(width, **slow.get(tag, {})) for tag, width in post.PULSE_WIDTHS.items()}
+
+
+@pytest.mark.parametrize("late", ["100n", "1u"])
+def test_wake_pulse_picks_the_slowest_width(tmp_path, capsys, late):
+    found = wake_after_pulses(tmp_path, capsys, pulse_records(**{late: {"slow": "i(vio3)", "tau": 600e-9}}))
+    assert found[f"settle_{late}_us"] == pytest.approx(0.6 * math.log(100), abs=0.01)
+    assert found["settle_300n_us"] == pytest.approx(0.3 * math.log(100), abs=0.01)
+    assert found["settle_us"] == pytest.approx(0.6 * math.log(100), abs=0.01)
+
+
+def test_wake_pulse_output_that_never_settles(tmp_path, capsys):
+    records = pulse_records()
+    time, columns = records["300n"]
+    columns["i(viln)"] = columns["i(viln)"] * 0.9
+    found = wake_after_pulses(tmp_path, capsys, records)
+    assert found["settle_300n_us"] > 4.9
+    assert found["settle_us"] == found["settle_300n_us"]
+
+
+def test_wake_pulse_refuses_a_wrong_width(tmp_path):
+    records = pulse_records()
+    records["1u"] = records["300n"]
+    with pytest.raises(MeasureError):
+        wake_after_pulses(tmp_path, None, records)
+
+
+def test_wake_pulse_must_start_awake(tmp_path):
+    records = pulse_records()
+    time, columns = records["100n"]
+    columns["v(pd)"] = np.where(time < 0.3e-6, VDD, 0.0)
+    with pytest.raises(MeasureError):
+        wake_after_pulses(tmp_path, None, records)
+
+
+def test_wake_pulse_needs_every_record(tmp_path):
+    records = pulse_records()
+    del records["300n"]
+    with pytest.raises(MeasureError):
+        wake_after_pulses(tmp_path, None, records)
+
+
 # ----------------------------------------------------------------------------
 # Power-down
 # ----------------------------------------------------------------------------
