@@ -254,8 +254,8 @@ def wake_short(folder, vdd):
 
 # PD pulses of the wake_pulse bench, by record name, and how far the pulse
 # seen on the PD pin may stray from its width
-PULSE_WIDTHS = {"100n": 0.1e-6, "300n": 0.3e-6, "1u": 1e-6}
-PULSE_SLACK = 20e-9
+PULSE_WIDTHS = {"20n": 20e-9, "100n": 0.1e-6, "300n": 0.3e-6, "1u": 1e-6}
+PULSE_SLACK = 5e-9
 
 
 def wake_pulse(folder, vdd):
@@ -275,6 +275,7 @@ def wake_pulse(folder, vdd):
         times = {name: settle_time(time, signals[name], settled[name], WAKE_TOLERANCE, wake_up) for name in signals}
         slowest = max(times, key=times.get)
         show(f"settle_{tag}_us", times[slowest] * 1e6)
+        show(f"settle_iout_{tag}_us", max(times[name] for name in times if name.startswith("iout")) * 1e6)
         print(f"slowest output after {tag}: {slowest}")
         worst[tag] = times[slowest]
     show("settle_us", max(worst.values()) * 1e6)

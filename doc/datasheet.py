@@ -55,6 +55,7 @@ SOURCES = {
     "powerdown":      (CHAIN,                                       "schematic"),
     "wake":           (CHAIN,                                       "schematic"),
     "wake_short":     (CHAIN,                                       "schematic"),
+    "wake_pulse":     (CHAIN,                                       "schematic"),
     "model":          ("model",                                     "schematic"),
     "sar_bench":      ("RTL",                                       "configured"),
     "sar_reset":      ("RTL",                                       "configured"),

@@ -116,8 +116,14 @@ XMO3  IBMIR VND VSSA VSSA sky130_fd_pr__nfet_01v8 w=10 l=4 mult=2 m=2 ad=2.9 as=
 * Armed (ST high, H low) while the core is off, so MSI pulls VP down. Once the
 * core runs, MSN beats the weak MSPU, ST falls, MPH lifts H and MSPU turns
 * off, and the latch draws nothing. CST and CH hold the armed state while
-* VDDA ramps, and PD rearms the latch for the next wake-up.
+* VDDA ramps.
 XMSPU ST H  VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42          $ weak pull-up
+
+* PD arms the latch through MSA. MSPU alone took 2 us to lift ST at ss_cold,
+* and a shorter PD left the core to creep up from zero for 40 us. MSA lifts
+* ST within the 15 ns in which the PD switches empty VP and VS, so a PD of
+* any width ends with the latch armed.
+XMSA  ST PDB VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=1 mult=4 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 1 um fingers in the PD inverter's row
 XMSN  ST VN VSSA VSSA sky130_fd_pr__nfet_01v8 w=20 l=2 mult=2 m=2 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ twice MN1, disarms surely
 XMPH  H  VP VDDI VDDA sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMNH  H  ST VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42           $ weak pull-down

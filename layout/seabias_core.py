@@ -645,18 +645,24 @@ def draw_seabias_ref(cell):
     bridge(cell, switch["inject"].gate_buses["ST"], switch["pulldown"].gate_buses["ST"])
 
     # ------------------------------------------------------------------------
-    # Header, PD inverter and start-up PMOS in an n-well over the switches
+    # Header, PD inverter, arming switch and start-up PMOS in an n-well over
+    # the switches
     # ------------------------------------------------------------------------
 
     island_y = 21.0
     tap_strip(cell, "n", 109.6, island_y, 149.2, island_y + TAP_WIDTH)
     top_y = island_y + TAP_WIDTH + 0.9
     header = placed(cell, "pfet_01v8", 10, 1, ["VDDA", "VDDI", "VDDA", "VDDI", "VDDA"], "PD", x=110.0, y=top_y)
-    invert = placed(cell, "pfet_01v8", 1, 1, ["VDDA", "PDB"], "PD", x=116.45, y=top_y + 9.0)
+    invert = placed(cell, "pfet_01v8", 1, 1, ["PDB", "VDDA", "ST", "VDDA", "ST", "VDDA"], ["PD"] + ["PDB"] * 4,
+                    x=116.45, y=top_y + 9.0)
     pullup = placed(cell, "pfet_01v8", 0.42, 20, ["VDDA", "ST"], "H", x=119.03, y=top_y)
     store = placed(cell, "pfet_01v8", 8, 8, ["VDDA", "VDDA"], "ST", x=140.61, y=top_y)
-    for row in (header, invert, pullup, store):
+    for row in (header, pullup, store):
         tie_down(cell, row, "VDDA", island_y + 0.2)
+
+    # the arming switch's other VDDA stripes would cross the pull-up, so only
+    # the first goes down to the tap, and the row's bus takes the rest
+    stripe_down(cell, invert, 1, island_y + 0.2)
     bridge(cell, header.gate_buses["PD"], invert.gate_buses["PD"])
     rect(cell, "nwell", 109.2, island_y - 0.5, 149.6, top_y + 11.0)
 
@@ -667,7 +673,8 @@ def draw_seabias_ref(cell):
     wiring.trunk("PD",   113.9, switch["pd_rail"].gate_buses["PD"], header.gate_buses["PD"])
     wiring.trunk("VN",   115.2, switch["pd_core"].buses["VN"])
     wiring.trunk("Y",    116.1, switch["pd_core"].buses["Y"])
-    wiring.trunk("PDB",  117.2, invert.buses["PDB"])
+    wiring.trunk("PDB",  117.2, invert.buses["PDB"], invert.gate_buses["PDB"])
+    wiring.trunk("ST",   119.0, invert.buses["ST"])
     wiring.trunk("VND",  120.0, switch["pd_sink"].buses["VND"])
     wiring.trunk("H",    120.9, switch["pd_sink"].buses["H"], pullup.gate_buses["H"])
     wiring.trunk("PDB",  125.4, switch["enable"].gate_buses["PDB"])

@@ -413,6 +413,8 @@ def test_wake_pulse_picks_the_slowest_width(tmp_path, capsys, late):
     assert found[f"settle_{late}_us"] == pytest.approx(0.6 * math.log(100), abs=0.01)
     assert found["settle_300n_us"] == pytest.approx(0.3 * math.log(100), abs=0.01)
     assert found["settle_us"] == pytest.approx(0.6 * math.log(100), abs=0.01)
+    assert found[f"settle_iout_{late}_us"] == pytest.approx(0.6 * math.log(100), abs=0.01)
+    assert found["settle_iout_300n_us"] == pytest.approx(0.02 * math.log(100), abs=0.01)
 
 
 def test_wake_pulse_output_that_never_settles(tmp_path, capsys):
