@@ -40,7 +40,7 @@ signoff: cosim layout
 # Every crossing of process, supply, temperature and passives for the loops,
 # the start-up and the wake-up, a reasoned subset for the other benches
 # (benches/crossings.py), on every core.
-CROSSING_BENCHES := ota,refloop,startup,wake,wake_short,reference,dac,mirror,comparator,powerdown,supply,calibrate
+CROSSING_BENCHES := ota,refloop,startup,wake,wake_short,wake_pulse,reference,dac,mirror,comparator,powerdown,supply,calibrate,calibrate_pd
 CROSSING_DIR     := $(BUILD)/crossings
 
 crossings: cosim layout

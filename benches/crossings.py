@@ -28,7 +28,7 @@ PASSIVES = ["low", "high"]
 # two pairings of supply and temperature that the CI corners leave out, with
 # the passives at the end that works against that pairing, and at both CI
 # pairings with the passives crossed.
-FULL = ["ota", "refloop", "startup", "wake", "wake_short"]
+FULL = ["ota", "refloop", "startup", "wake", "wake_short", "wake_pulse"]
 SUBSET = [(1.98, -40, "low"), (1.62, 85, "high"), (1.62, -40, "low"), (1.98, 85, "high")]
 
 # signoff's word for a row with a figure, and the status given here to a row
