@@ -36,7 +36,7 @@ The blocks and their functions are listed in the table below.
    * - Block
      - Function
    * - reference
-     - Beta multiplier on res_high_po near weak inversion, with a CTAT term, a start-up latch and a PD header. It delivers I_R = 20 uA at tt.
+     - Beta multiplier on res_high_po near weak inversion, with a CTAT term, a start-up latch that PD arms, and a PD header. It delivers I_R = 20 uA at tt.
    * - trim DAC
      - I_T = I_R (48 + code + HALF/2) / 80, from 193 unit devices of 16 um2 and a half cell.
    * - comparator
@@ -191,7 +191,9 @@ The recalibrate bench boots with ICALEN low, reads ICAL's pin after DONE (under 
 
    Code on B0 to B5 and ICAL during a cold-boot calibration at tt, with the clock at 1 MHz through 1 kohm (calibrate bench, extracted core, OTA and comparator schematic).
 
-While PD is high every analog block is off, VG is grounded and the code is held. The reference's PMOS gates are grounded, so its switched rail VDDI empties through them, and the mirror's gate lines and the replica's drain are held at VDDA. A wake-up therefore starts from nearly the same state after any length of sleep. The wake bench therefore starts its transient from the operating point with PD high, which is the state of a long sleep, at the code that the calibration search finds at that corner. The wake_short bench times the wake-up after 40 us of power-down inside a calibrated run with the logic, and it also shows that the code is retained. The LNA's drain drifts up through its cascode during a power-down (row wake_drain_drift).
+While PD is high every analog block is off, VG is grounded and the code is held. The reference's PMOS gates are grounded, so its switched rail VDDI empties through them, and the mirror's gate lines and the replica's drain are held at VDDA. PD also arms the reference's start-up latch through XMSA, whose node ST reaches 1.2 V within 15 ns at ss_cold, as fast as the PD switches empty the core, so a wake-up after a PD of any width starts with the latch armed. After a PD of 2 us or more the wake-up is that of a long sleep (ICAL in 1.70 us against 1.69 us at ss_cold), and a shorter PD leaves part of the chain nearer its operating point. The wake bench starts its transient from the operating point with PD high, which is the state of a long sleep, at the code that the calibration search finds at that corner. The wake_short bench times the wake-up after 40 us of power-down inside a calibrated run with the logic, and it also shows that the code is retained. The wake_pulse bench times it after PD pulses of 20 ns, 0.1, 0.3 and 1 us from the operating point with PD low at the same code (row wake_pulse_settling). The calibrate_pd bench puts a 0.3 us PD pulse into the MSB trial of a cold boot at every corner, and the search restarts to the clean boot's code (rows pd_pulse_code and pd_pulse_trim). The LNA's drain drifts up through its cascode during a power-down (row wake_drain_drift).
+
+PD widths of 5 ns to 4 us were also run at ss_cold, outside CI (wake_pulse deck with the pulse widened, extracted core, commit 4b3f2a4). Every output settled within 1.71 us at every width, the slowest after 0.2 and 0.3 us. IOUT1 to IOUT4 settled in 1.25 and 1.33 us after 0.15 and 0.2 us of PD, over their design target of 1.2 us, and in 1.15 and 1.03 us after 0.1 and 0.3 us. The cause of that hump was not traced.
 
 When PD falls, the reference restarts with its mirror on. While it starts, a clamp passes charge from the mirror's gate line, which starts at VDDA, into the DAC's gate line, which starts at VSSA, until the first is a threshold above the second, so each moves towards its level at once. A booster then pulls the mirror's gate line down with about twice I_R until a small copy of a unit carries I_R / 10, after which the DAC's own current finishes the step. A source follower from the replica drain to VG charges the gate line until the loop takes over. The settling time is taken on the LNA current, ICAL and IOUT1 to IOUT4, each against its own settled value at the same code. ICAL settles last at every corner, because the off-chip 25 kohm and 10 pF alone take 1.15 us to settle to 1%. The settling times and overshoots are the wake rows of section 4. The design target is 1.8 us for every output and 1.2 us for IOUT1 to IOUT4 with under 5% overshoot, and the rows wake_outputs_settling and wake_outputs_overshoot hold the latter two from both states.
 
@@ -367,6 +369,7 @@ Rows that are not met, and parts of the specification that are not built, are li
 * The comparator's offset sigma is 0.94 to 0.96 mV (model bench, 24 instances), within 5% of its 1 mV row at ss_cold.
 * The LNA current is held only to the replica's own mismatch. Its sigma is 15.0% (density bench, 40 chains at tt), so about a quarter of parts have it within 4% and about 60% within 10% (model bench). It is reported and not judged, and its noise cost at three sigma is 0.0054 dB.
 * The wake-up's design target of 1.8 us for every output is met at every CI corner (ICAL 1.55, 1.69 and 1.41 us from the sleep state at tt, ss_cold and ff_hot, CI run on commit bfaf547, with the comparator gated after DONE) and at all 40 crossings of the range (1.75 us at worst, fs, 1.62 V, -40 C, R high, seabias corner crossings on commit 26b0839, before the comparator was gated). The comparator's input pair still sits on the ICAL pin (failure note 3.5).
+* IOUT1 to IOUT4 settle in 1.25 and 1.33 us after PD pulses of 0.15 and 0.2 us at ss_cold, over their design target of 1.2 us, although every output is within 1.71 us (section 6).
 * The active current is 250.3 uA at tt against 300 uA, but at fs and ss, 1.98 V, -40 C, R low it reads 306.5 and 303.1 uA (seabias corner crossings). The specification states it at the typical corner.
 * The power-down current depends on the transient's time step. At ff_hot it read 3.23 nA with the supply bench's steps and 1.60 nA with steps of up to 50 ns, so part of the nA figure is numerical.
 * J_opt contains no induced gate noise, because the kit's model has none in ngspice, and the poly neck between the finger and its contact head is left out of the gate resistance.

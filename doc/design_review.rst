@@ -5,7 +5,7 @@ seabias design review
 1. Findings
 ===========
 
-The plan was reviewed against the specification before design work, by hand calculation with concrete failing cases. A second reading of the plan added the cases G1 to G3, and reviews of the first cut, of the revised plan and of the model, logic and density work added R11 to R30. A review of the extracted core added R31 to R35, and a review with planted slips and the sweep of the crossings added R40 to R46. The table below gives each finding, its severity, the fix or the reason for none, and the bench that covers it. Unless a row says otherwise, its figures come from `signoff run signoff/seabias.toml` with the reference, the DAC and the mirror extracted from their layouts and the comparator and OTA as schematic.
+The plan was reviewed against the specification before design work, by hand calculation with concrete failing cases. A second reading of the plan added the cases G1 to G3, and reviews of the first cut, of the revised plan and of the model, logic and density work added R11 to R30. A review of the extracted core added R31 to R35, and a review with planted slips and the sweep of the crossings added R40 to R46. A review of the wake-up after short power-downs added R47. The table below gives each finding, its severity, the fix or the reason for none, and the bench that covers it. Unless a row says otherwise, its figures come from `signoff run signoff/seabias.toml` with the reference, the DAC and the mirror extracted from their layouts and the comparator and OTA as schematic.
 
 .. list-table::
    :header-rows: 1
@@ -40,7 +40,7 @@ The plan was reviewed against the specification before design work, by hand calc
      - A PD pulse between clock edges in the MSB trial was missed, and a wrong code latched with DONE high.
      - high
      - RST_N asserts asynchronously and releases through two flip-flops, PD sets a restart flag asynchronously before DONE, and every restart repeats the 8-cycle wait.
-     - calibrate_pd bench at tt, 0.3 us pulse at 13.7 us: code 32 as in the clean boot. The sweep of the pulse over every cycle and the Icarus reset test with CLK stopped belong to the logic bench, not built yet.
+     - calibrate_pd bench at every corner, 0.3 us pulse at 13.7 us: codes 29, 43 and 16 as in the clean boots (R47). sar_bench sweeps the pulse over every cycle, and the Icarus reset test runs with CLK stopped.
    * - R6
      - A PTAT/R reference drifts +15% at 85 C and -8% at 0 C after calibration at 27 C.
      - medium
@@ -247,6 +247,12 @@ The plan was reviewed against the specification before design work, by hand calc
      - medium
      - The replica's drain offset and the loop's DC gain are judged beside the margin at every VDSENSE level. The gain row asks for T of at least 90 times the replica's own gain, which holds the offset within 10 mV for VG up to 0.9 V from the first stage's balance.
      - rows ota_replica_offset and ota_loop_gain.
+
+   * - R47
+     - A PD under 2 us left the start-up latch unarmed, so the core crept up from zero for tens of microseconds and a pulsed search mis-trimmed by -67%.
+     - high
+     - PD arms the latch through XMSA.
+     - rows wake_pulse_settling, pd_pulse_code and pd_pulse_trim
 
 2. Open points
 ==============

@@ -31,6 +31,9 @@ Each failure below was met in a simulation of the schematic, or of the extracted
 1.8 Slow restart from the sleep state at ss_cold
    From the operating point with PD high, ICAL settled in 2.02 us at ss_cold (wake bench, extracted core). The floating VDDI had leaked to 1.35 V there and held the sum line VS at 1.11 V, so the sum mirror restarted weak, and VS (twelve units of 20 by 4 um, about 8 pF) was pulled down by 5 uA. At ff_hot VDDI had leaked to 0.5 V instead, the sum mirror restarted hard, IR overshot and IOUT1 to IOUT4 overshot by 17.5%. PD now grounds VP and VS, so every wake-up starts from one state, and the PMOS units are two fingers of 5 by 2 um at the same W/L, a quarter of the gate area. ICAL then settled in 1.86 us at ss_cold and the overshoot fell under 1%.
 
+1.9 Wake-up of tens of microseconds after a short power-down
+   PD empties the core in about 15 ns, but the start-up latch re-armed only through the weak pull-up XMSPU, which lifted ST to 0.42 V in 1 us and 1.45 V in 2 us at ss_cold. After a shorter PD the injector stayed off, Y started at VSSA, and the core crept up from near zero while ST charged. The outputs were still outside 1% 5 us after a PD of 0.1, 0.3 or 1 us at ss_cold and took 3.60 us after 0.3 us at tt, and a 0.3 us PD in the MSB trial ended the search at code 63 against 43, -67.4% through the precision resistor (wake_pulse and calibrate_pd benches, extracted core). XMSA, a PMOS from VDDA to ST gated by PDB, now arms the latch in every power-down. At W/L 1/1 a 20 ns PD still took 4.04 us at ss_cold, because ST reached only 0.34 V while the core emptied; at W/L 4/1, four 1 um fingers in the PD inverter's row, ST reaches 1.2 V in 15 ns, PD widths from 5 ns to 4 us settle within 1.71 us at ss_cold, and the pulsed search finds the clean boot's code at every corner.
+
 2. Trim DAC
 ===========
 

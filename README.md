@@ -24,7 +24,7 @@ The blocks are one SPICE subcircuit each, listed in the table below.
 
 | Block | File | Function |
 |---|---|---|
-| reference | ip/seabias_ref.sp | beta multiplier on res_high_po near weak inversion with a CTAT term, I_R = 20 uA at tt, start-up latch, PD header |
+| reference | ip/seabias_ref.sp | beta multiplier on res_high_po near weak inversion with a CTAT term, I_R = 20 uA at tt, start-up latch that PD arms, PD header |
 | trim DAC | ip/seabias_dac.sp | I_T = I_R (48 + code + HALF/2) / 80, 193 unit devices of 16 um2 and a half cell |
 | comparator | ip/seabias_cmp.sp | low-Vt PMOS preamplifier, StrongARM latch, set-reset output |
 | gate-line OTA | ip/seabias_ota.sp | low-Vt PMOS-input symmetric first stage with cascoded NMOS mirrors, replica of M = 2 unit fingers as second stage, 3.2 pF Miller capacitor with a 12 kohm nulling resistor, VG start-up follower |
@@ -172,7 +172,7 @@ The rows below come from a configuration run at corners of its own, which are th
 
 The datasheet (doc/datasheet.rst) holds the same tables. In signoff/seabias.toml the reference, the trim DAC and the mirror are extracted from their layouts (section 5), and the comparator and the OTA are schematic with junction areas and estimated wire loads. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, R and C high) and ff_hot (1.98 V, 85 C, R and C low). Rows with samples are fixed-seed mismatch runs. `make datasheet` renews the tables and the plots from the last run.
 
-The calibration bench runs the whole chain with the logic from a cold boot, with a 1 MHz clock through 1 kohm. The calibrated codes are 32 at tt, 45 at ss_cold and 20 at ff_hot, and the model bench finds the same codes. The trim bench runs the same search as DC steps with a short comparator transient for each decision, on 16 mismatch samples. The LNA current's spread comes from the replica's two minimum-length fingers and is reported, not judged. The wake-up is judged from the sleep state, the operating point with PD high, at the code that the calibration finds at that corner (wake bench), and after 40 us of power-down inside a calibrated run (wake_short bench). Power-down grounds the reference's PMOS gates and holds the mirror's gate lines and the replica's drain at VDDA, so both start from nearly the same state, and a booster slews the mirror's gate line at about twice I_R. ICAL settles last at every corner, because the off-chip 25 kohm and 10 pF alone take 1.15 us to settle to 1%.
+The calibration bench runs the whole chain with the logic from a cold boot, with a 1 MHz clock through 1 kohm. The calibrated codes are 29 at tt, 43 at ss_cold and 16 at ff_hot, and the model bench finds the same codes. The trim bench runs the same search as DC steps with a short comparator transient for each decision, on 16 mismatch samples. The LNA current's spread comes from the replica's two minimum-length fingers and is reported, not judged. The wake-up is judged from the sleep state, the operating point with PD high, at the code that the calibration finds at that corner (wake bench), after 40 us of power-down inside a calibrated run (wake_short bench), and after PD pulses of 20 ns, 0.1, 0.3 and 1 us from the operating point with PD low (wake_pulse bench). Power-down grounds the reference's PMOS gates and holds the mirror's gate lines and the replica's drain at VDDA, so the first two start from nearly the same state, and a booster slews the mirror's gate line at about twice I_R. PD also arms the reference's start-up latch within 15 ns, so a PD of any width ends with the latch armed, and a 0.3 us PD pulse inside the search restarts it to the clean boot's code at every corner (calibrate_pd bench). ICAL settles last at every corner, because the off-chip 25 kohm and 10 pF alone take 1.15 us to settle to 1%.
 
 The mirror was sized for a sigma of 0.75% at ss_cold, half the limit. Its 30-sample runs read 0.81% to 0.88% there, which is within the spread of a 30-sample sigma of that target.
 
