@@ -62,7 +62,7 @@ The top cell seabias has the pins below. VDDA and VSSA are one supply domain for
      - Description
    * - VDDA
      - supply
-     - 1.62 to 1.98 V
+     - 1.62 to 1.98 V. The trim holds at the supply of calibration. A move of VDDA across its range after calibration takes the current through the precision resistor outside 4%, so a changed supply calls for a new calibration through RST_N.
    * - VSSA
      - ground
      - Ground of the analog blocks and the logic
@@ -77,7 +77,7 @@ The top cell seabias has the pins below. VDDA and VSSA are one supply domain for
      - Power-down, active high and asynchronous. The code is kept, the comparator is gated and VG is grounded.
    * - ICAL
      - output
-     - Copy of I_T into the off-chip 25 kohm 0.1% resistor, on while PD is low
+     - Copy of I_T into the off-chip 25 kohm 0.1% resistor, on while PD is low. The pin, with its pad, board and resistor, may carry at most 10 pF, because that pole alone takes 1.15 us of the 2 us wake-up.
    * - VREFCAL
      - input
      - 0.5 V calibration reference, fed through 1 kohm
@@ -163,6 +163,8 @@ The CTAT term of the reference narrows the spread of I_R over the corners and fl
 At cold boot the logic holds the code at midscale while RST_N is low. RST_N is released through two flip-flops, and the logic waits 8 cycles for the analog start-up. It then tries the bits from B5 down to B0, three cycles a trial. Each trial sets its bit, waits two cycles for the ICAL node (25 kohm with about 10 pF) to settle, and fires the comparator once through STROBE. A high CMP means that I_T is too large and clears the bit. A final check at the chosen code with HALF on sets SAT when the target lies outside the DAC's range, and DONE then rises. The number of clock cycles from the release of RST_N to DONE, measured on the whole chain, is the row calibration_cycles.
 
 The search keeps the largest code whose current lies below the target, and HALF, on after DONE, moves the output by half an LSB, so the result lands within half an LSB of the target. A PD pulse before DONE sets a restart flag asynchronously, and the search restarts from midscale with its 8-cycle wait once PD falls.
+
+The trim holds at the supply of calibration. The reference's output device XMPIR has no cascode, so I_R moves with VDDA while the code is held, and a move of VDDA across its range after calibration takes the current through the precision resistor outside 4%. A changed supply therefore calls for a new calibration through RST_N.
 
 The logic also drives two gates for the core. CMP_PD is high while the restart flag or DONE is high, which covers PD, RST_N low and the two release edges, so the comparator and its bias copy are on only while the search runs. The comparator takes CMP_PD as its power-down, and a transmission gate then cuts its bias pin off its diode, so the reference's 5 uA copy has no path and stops. ICAL_ON is ICALEN or not DONE, so ICAL stays on through every search and, with ICALEN low, goes off once DONE is high. ICAL_ON drives the switch of ICAL's cascode in the mirror. A restart by RST_N turns both back on for the new search.
 

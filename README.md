@@ -37,11 +37,11 @@ The top cell seabias has the pins below.
 
 | Pin | Direction | Function |
 |---|---|---|
-| VDDA, VSSA | supply | 1.62 to 1.98 V, one domain for the analog blocks and the logic |
+| VDDA, VSSA | supply | 1.62 to 1.98 V, one domain for the analog blocks and the logic. The trim holds at the supply of calibration. A move of VDDA across its range after calibration takes the current through the precision resistor outside 4%, so a changed supply calls for a new calibration through RST_N. |
 | CLK | input | 1 MHz calibration clock, may stop while PD is high |
 | RST_N | input | cold-boot reset, active low and asynchronous; its release starts the search |
 | PD | input | power-down, active high and asynchronous; code kept, comparator gated, VG grounded |
-| ICAL | output | copy of I_T into the off-chip 25 kohm 0.1% resistor, on while PD is low |
+| ICAL | output | copy of I_T into the off-chip 25 kohm 0.1% resistor, on while PD is low. The pin, with its pad, board and resistor, may carry at most 10 pF, because that pole alone takes 1.15 us of the 2 us wake-up. |
 | VREFCAL | input | 0.5 V calibration reference, through 1 kohm |
 | VDSENSE | input | LNA drain through 50 kohm, 0.45 V to VDDA - 0.95 V. Below 0.45 V the unit finger at J_opt is in triode at ss and 85 C, and the top is the input pair's tail headroom |
 | VG | output | gate line, 10 pF to VSSA at the LNA and a 5 kohm choke into the LNA's gate |
