@@ -4,12 +4,12 @@ seabias corner crossings
 
 The CI corners pair slow process with cold and low supply, and fast process with hot and high supply. The benches were also run at the crossings of the specified range with `make crossings` (benches/crossings.py). It runs ``signoff sim`` on crossings/seabias_crossings.toml with no mismatch, on the reference, the trim DAC and the mirror extracted from their layouts and the comparator and the OTA as schematic. Each process (tt, ss, ff, sf, fs) has a corner with R and C low and one with R and C high in that configuration, and the supply and temperature are moved to 1.62 or 1.98 V and -40 or 85 C.
 
-The loops, the start-up and the wake-up (ota, refloop, startup, wake and wake_short) run at all 40 crossings. The other benches run at 20: each process at the two pairings of supply and temperature that the CI corners leave out (1.98 V with -40 C and R low, 1.62 V with 85 C and R high), and at the CI pairings with the passives crossed (1.62 V with -40 C and R low, 1.98 V with 85 C and R high).
+The loops, the start-up and the wake-up (ota, refloop, startup, wake, wake_short and wake_pulse) run at all 40 crossings. The other benches run at 20: each process at the two pairings of supply and temperature that the CI corners leave out (1.98 V with -40 C and R low, 1.62 V with 85 C and R high), and at the CI pairings with the passives crossed (1.62 V with -40 C and R low, 1.98 V with 85 C and R high).
 
 1. Run
 ======
 
-The sweep recorded here ran on commit 26b0839 of main (the mirror's wake-up clamp at 8 um), 340 runs on 8 cores in 56 minutes, with up to four other ngspice runs sharing the machine. 898 rows were met, 2 were missed, 160 reported rows were printed and no run failed. The two misses are active_current at fs and at ss, 1.98 V, -40 C, R low (306.5 and 303.1 uA), a row that the specification states that row at the typical corner only (250.3 uA at tt). The mismatch rows (trim, the DAC's step error, output mismatch, the comparator's offset sigma) were not run at the crossings. The gate-line loop's mismatch is run at its limiting crossing by signoff/seabias_loop.toml and by ``make loop-samples``. The trim trials' gmin step of that commit is in the sweep; the later change that runs the model's, the saturation's and the PD pulse's ngspice runs side by side only shortens those benches, which the sweep does not run.
+The sweep recorded here ran on commit ca1d93e of main (the reference's start-up latch armed by PD), 400 runs on 8 cores in 64 minutes, with no other simulation sharing the machine. 1038 rows were met, 2 were missed, 180 reported rows were printed and no run failed. The two misses are active_current at fs and at ss, 1.98 V, -40 C, R low (306.5 and 303.1 uA), a row that the specification states at the typical corner only (250.3 uA at tt). The mismatch rows (trim, the DAC's step error, output mismatch, the comparator's offset sigma) were not run at the crossings. The gate-line loop's mismatch is run at its limiting crossing by signoff/seabias_loop.toml and by ``make loop-samples``. The recalibrate and saturation benches were not run at the crossings.
 
 2. Rows
 =======
@@ -35,6 +35,14 @@ The table below gives each gating row's worst figure over its crossings and the 
      - 0
      - 0
      - every one
+   * - pd_pulse_code (calibrate_pd)
+     - at most 1 LSB
+     - 0
+     - every one
+   * - pd_pulse_trim (calibrate_pd)
+     - -4% to 4%
+     - -0.74%
+     - fs, 1.62 V, -40 C, R low
    * - comparator_headroom (comparator)
      - at least 0.15 V
      - 0.164 V
@@ -97,24 +105,36 @@ The table below gives each gating row's worst figure over its crossings and the 
      - fs, 1.98 V, -40 C, R low
    * - powerdown_current (supply)
      - at most 100 nA
-     - 4.0 nA
+     - 3.9 nA
      - sf, 1.98 V, 85 C, R high
+   * - comparator_off_saving (supply)
+     - at least 15 uA
+     - 20.4 uA
+     - sf, 1.62 V, 85 C, R high
    * - wake_settling (wake, from the sleep state)
      - at most 2 us
-     - 1.75 us
-     - fs, 1.62 V, -40 C, R high
+     - 1.69 us
+     - ss, 1.62 V, -40 C, R high
    * - wake_outputs_settling (wake)
      - at most 1.2 us
-     - 0.94 us
+     - 0.95 us
      - ss, 1.62 V, -40 C, R high
    * - wake_outputs_overshoot (wake)
      - at most 5%
-     - 3.75%
+     - 3.70%
+     - fs, 1.62 V, -40 C, R high
+   * - wake_icalen_low_settling (wake)
+     - at most 1.8 us
+     - 1.33 us
      - ss, 1.62 V, -40 C, R high
+   * - wake_pulse_settling (wake_pulse)
+     - at most 2 us
+     - 1.73 us
+     - sf, 1.62 V, -40 C, R high
    * - wake_short_settling (wake_short)
      - at most 2 us
-     - 1.76 us
-     - fs, 1.62 V, -40 C, R high
+     - 1.70 us
+     - ss, 1.62 V, -40 C, R high
    * - wake_short_outputs_settling (wake_short)
      - at most 1.2 us
      - 0.94 us
@@ -128,11 +148,11 @@ The table below gives each gating row's worst figure over its crossings and the 
      - 0
      - every one
 
-The design target for the wake-up is 1.8 us for every output. It is met at all 40 crossings from both states: the worst is 1.75 us from the sleep state and 1.76 us after 40 us of power-down, both at fs, 1.62 V, -40 C, R high, where I_R is least and every slew of the chain follows it. ICAL settles last there, 1.15 us of which is its board pole. The previous sweep, before the mirror's wake-up clamp was widened from 1 to 8 um, read 1.84 and 1.85 us there and missed the target at six crossings (failure notes, mirror 9.3 and 9.4). IOUT1 to IOUT4 settle in 0.95 us at most and overshoot by 3.75% at most (ss, 1.62 V, -40 C, R high).
+The design target for the wake-up is 1.8 us for every output. It is met at all 40 crossings from every state: the worst is 1.69 us from the sleep state and 1.70 us after 40 us of power-down, both at ss, 1.62 V, -40 C, R high, and 1.73 us after a 0.3 us PD pulse at sf, 1.62 V, -40 C, R high. ICAL settles last there, 1.15 us of which is its board pole. IOUT1 to IOUT4 settle in 0.95 us at most from the sleep state and 1.15 us at most after the bench's PD pulses (0.1 us, ss, 1.62 V, -40 C, R high), and overshoot by 3.70% at most (fs, 1.62 V, -40 C, R high).
 
-The active current rose from 292.6 uA in the previous sweep to 306.5 uA at its worst crossing, because the reference's restart change raised I_R by about 4% and with it every bias copy, and the booster's comparison draws I_R / 10. The comparator, which draws 20 to 30 uA of it, stays on after DONE until its mode is built.
+active_current is taken while the comparator strobes, as at tt. Once DONE gates the comparator, the active current reads 276.6 uA at most (row active_current_calibrated, fs, 1.98 V, -40 C, R low).
 
-The reported rows ranged as follows: I_R from 17.2 uA (sf, 1.62 V, 85 C, R high) to 25.4 uA (fs, 1.98 V, -40 C, R low), inside the DAC's reach of 14.4 to 33.3 uA at midscale; the comparator's offset with no mismatch from -3.60 mV (tt, 1.98 V, -40 C, R low) to 0.10 mV; the LNA's drain when PD falls from 0.90 to 1.19 V, and the LNA current's overshoot on wake-up from 4.7 to 9.9% (4.6 to 9.4% before the clamp was widened).
+The reported rows ranged as follows: I_R from 17.2 uA (sf, 1.62 V, 85 C, R high) to 25.4 uA (fs, 1.98 V, -40 C, R low), inside the DAC's reach of 14.4 to 33.3 uA at midscale; the comparator's offset with no mismatch from -4.40 mV (tt, 1.98 V, -40 C, R low) to 0.10 mV; the LNA's drain when PD falls from 0.90 to 1.19 V, and the LNA current's overshoot on wake-up from 4.7 to 9.9%.
 
 The section below keeps the loop's tables of the sweep on commit a0fd968, before this change. The loop has since gained only a power-down switch on the replica's drain, and its bias follows the slightly larger I_R. The new sweep's loop rows in the table above agree with those tables within 0.2 deg, 0.25 dB and 0.03 MHz.
 

@@ -178,7 +178,7 @@ The mirror was sized for a sigma of 0.75% at ss_cold, half the limit. Its 30-sam
 
 The gate line is a two-stage Miller loop whose second stage is the replica. It is judged at the code that the calibration finds at each corner, with VDSENSE at 0.45 V, at the LNA's own drain and at VDDA - 0.95 V, on its margin, the replica drain's offset from VDSENSE, its DC gain and its unity-gain frequency, and at midscale on its margin. signoff/seabias_loop.toml runs the same rows at the two crossings that limit it (ss, 1.62 V, 85 C and ss, 1.98 V, -40 C, both with R and C low). A run of 100 fixed-seed samples at the first (`make loop-samples`) held the replica's drain between -1.8 and 7.0 mV of VDSENSE at 0.45 V. The seabias gate-line loop document gives the analysis behind the rows and their figures.
 
-Every bench was also run at the crossings of process, supply, temperature and passives (`make crossings`, outside CI, 340 runs in 56 minutes on commit 26b0839), the loops, the start-up and both wake-ups at all 40. Every row was met there except active_current, which the specification states at the typical corner and which read 306.5 and 303.1 uA at fs and ss, 1.98 V, -40 C, R low. The least margins were the gate-line loop's 59.2 deg at ss, 1.98 V, 85 C, R low, and the wake-up's 1.75 us from the sleep state (1.76 us after 40 us of power-down) at fs, 1.62 V, -40 C, R high, inside the design target of 1.8 us at every crossing. The seabias corner crossings document gives the figures.
+Every bench was also run at the crossings of process, supply, temperature and passives (`make crossings`, outside CI, 400 runs in 64 minutes on commit ca1d93e), the loops, the start-up and the three wake-ups at all 40. Every row was met there except active_current, which the specification states at the typical corner and which read 306.5 and 303.1 uA at fs and ss, 1.98 V, -40 C, R low. The least margins were the gate-line loop's 59.2 deg at ss, 1.98 V, 85 C, R low, and the wake-up's 1.69 us from the sleep state and 1.70 us after 40 us of power-down at ss, 1.62 V, -40 C, R high, and 1.73 us after a 0.3 us PD pulse at sf, 1.62 V, -40 C, R high, inside the design target of 1.8 us at every crossing. The seabias corner crossings document gives the figures.
 
 Five planted faults are listed as [[fault]] entries, and each is caught in CI. They are a DAC unit whose drain is left off its bus in the layout (LVS of seabias_dac), the reference's start-up injector removed from schematic and layout (reference_startup), one device of the comparator's input pair at half width (calibration_yield_outputs; in a run of the model bench on a patched copy the offset reads -86.25 mV at tt, the model's code moves from 32 to 18 with the transistors', and the outputs' yield falls to 0), HALF never set by the logic (logic_bench), and the gate-line OTA's Miller capacitor at a tenth of its area (ota_unity_gain; the loop crosses unity at 8.5 to 10.9 MHz). A sixth, two sites of the DAC array exchanged so that bit 0 leaves the centre, passes LVS and every row, so tests/test_arrangement.py applies it to a copy of the layout script and checks that the arrangement check of the drawn GDS (layout/arrangement.py) refuses it.
 
