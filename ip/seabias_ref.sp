@@ -119,10 +119,9 @@ XMO3  IBMIR VND VSSA VSSA sky130_fd_pr__nfet_01v8 w=10 l=4 mult=2 m=2 ad=2.9 as=
 * VDDA ramps.
 XMSPU ST H  VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42          $ weak pull-up
 
-* PD arms the latch through MSA. MSPU alone took 2 us to lift ST at ss_cold,
-* and a shorter PD left the core to creep up from zero for 40 us. MSA lifts
-* ST to 1.2 V in 15 ns at ss_cold, as fast as the PD switches empty VP and
-* VS, so a PD of any width ends with the latch armed.
+* PD arms the latch through MSA, since MSPU alone needs about 2 us at
+* ss_cold. MSA lifts ST to 1.2 V in 15 ns there, as fast as the PD switches
+* empty VP and VS, so a PD of any width ends with the latch armed.
 XMSA  ST PDB VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=1 mult=4 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 1 um fingers in the PD inverter's row
 XMSN  ST VN VSSA VSSA sky130_fd_pr__nfet_01v8 w=20 l=2 mult=2 m=2 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ twice MN1, disarms surely
 XMPH  H  VP VDDI VDDA sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
