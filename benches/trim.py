@@ -26,8 +26,9 @@ STOP = STROBE_AT + 200e-9
 # Each trial starts at its own operating point, where the chain is already
 # settled, so the strobe comes 20 ns in and the transient holds only the
 # comparator's run. Gmin steps of 100 reach the same operating point in
-# fewer iterations than steps of 1000 (46 against 63 s for one sample at
-# ss_cold). KLU solves faster here, and no trim deck runs .noise.
+# fewer iterations than steps of 1000. KLU is left out: with it one ss_cold
+# sample failed gmin and source stepping at steps of 100, and one tt sample
+# at steps of 1000, and each hung in the transient operating point.
 CIRCUIT = """\
 .include "{root}/benches/core_rig.sp"
 
@@ -36,7 +37,7 @@ VDONE done 0 0
 VSTR vstr 0 pulse(0 {{vdd}} {strobe} 5n 5n 150n 1)
 RSTR vstr strobe 1k
 
-.options noopiter gminfactor=100 klu
+.options noopiter gminfactor=100
 .save v(cmp) v(ical) i(viln) i(vio1) i(vio2) i(vio3) i(vio4)
 """
 

@@ -134,7 +134,10 @@ Each failure below was met in a simulation of the schematic, or of the extracted
    Vectors made with ``let`` belong to the plot of the last analysis, so the level and pass counters and the operating-point figures vanished at the next ``op`` or ``ac`` and the bench stopped. The counters and the stepped cascode gate are ``set`` variables, and each figure is printed from the plot that made it.
 
 5.10 KLU stalled the cold-boot decks
-   With ``.options klu`` the 38 us clean boot of the PD pulse bench was still running after 12.5 minutes, where the default solver takes 84 s, and the DAC's sweep slowed at ss_cold. KLU is used only in the trim search's and the model bench's operating-point decks, where its figures matched the default solver's to every printed digit.
+   With ``.options klu`` the 38 us clean boot of the PD pulse bench was still running after 12.5 minutes, where the default solver takes 84 s, and the DAC's sweep slowed at ss_cold. KLU is used only in the model bench's operating-point decks, where its figures matched the default solver's to every printed digit (the trim decks left it, note 5.11).
+
+5.11 Trim samples hung in the transient operating point
+   After the reference gained XMSA, the trim bench's operating point for one trial of ss_cold sample 1 failed gmin and source stepping with gmin steps of 100 and KLU, although XMSA is off while PD is low. ngspice then fell back to a transient operating point, which had not finished after 30 minutes, so the CI run lost trim_error and trim_outputs at that sample. Steps of 1000 with KLU cured that sample but hung the same way at tt sample 13. Without KLU, steps of 100 converged on both samples with no failed step and gave the same decisions and output, so the trim decks now use the default solver.
 
 6. Logic
 ========

@@ -182,7 +182,7 @@ Every bench was also run at the crossings of process, supply, temperature and pa
 
 Five planted faults are listed as [[fault]] entries, and each is caught in CI. They are a DAC unit whose drain is left off its bus in the layout (LVS of seabias_dac), the reference's start-up injector removed from schematic and layout (reference_startup), one device of the comparator's input pair at half width (calibration_yield_outputs; in a run of the model bench on a patched copy the offset reads -86.25 mV at tt, the model's code moves from 32 to 18 with the transistors', and the outputs' yield falls to 0), HALF never set by the logic (logic_bench), and the gate-line OTA's Miller capacitor at a tenth of its area (ota_unity_gain; the loop crosses unity at 8.5 to 10.9 MHz). A sixth, two sites of the DAC array exchanged so that bit 0 leaves the centre, passes LVS and every row, so tests/test_arrangement.py applies it to a copy of the layout script and checks that the arrangement check of the drawn GDS (layout/arrangement.py) refuses it.
 
-The whole CI run (`.ci/run` on a clean clone with an empty HOME and the shared folder beside it, 8 cores, commit bfaf547) took 1548 s and ended SIGNOFF PASS on all five configurations, which is over the 20 minutes that CI aims at. Of that, the spec check of signoff/seabias.toml took 880 s, its planted faults 231 s and the spec check of signoff/seabias_dac.toml 280 s. The run on commit eaf023f, before the ICALEN-low mode, took 1243 s (690 s, 125 s and 300 s). The recalibrate bench, two searches in one 77 us boot at each CI corner, and its planted fault added about 300 s. The seabias spec check is bound by the ngspice time of its benches over 8 cores. The mirror bench's 93 runs take about 1100 s of it, because the calibration search of each run needs seven operating points with gmin stepping, and the DAC's own configuration needs the same stepping at each of its 64 codes. Newton's method does not follow even a 20 uV step of VDDA on the reference from a converged point, so neither a DC sweep nor a search can continue from the previous solution. Gmin steps of 100 instead of 1000 cut the trim bench by about a quarter with the same results, but on the DAC they landed 5 of 17 mismatch samples at ss_cold on a wrong operating point (a step error of 72 LSB), so the DAC and mirror benches keep steps of 1000. KLU slowed the logic-driven transients by a factor of more than six. Running the configurations side by side (1675 s), the DAC's configuration on six cores beside the small ones on two (1323 s against 1243 s), and the saturation and PD-pulse boots side by side within their benches all slowed the run, so none was kept. The model bench runs its independent ngspice runs two at a time, which shortens its planted fault's check.
+The whole CI run (`.ci/run` on a clean clone with an empty HOME and the shared folder beside it, 8 cores, commit bfaf547) took 1548 s and ended SIGNOFF PASS on all five configurations, which is over the 20 minutes that CI aims at. Of that, the spec check of signoff/seabias.toml took 880 s, its planted faults 231 s and the spec check of signoff/seabias_dac.toml 280 s. The run on commit eaf023f, before the ICALEN-low mode, took 1243 s (690 s, 125 s and 300 s). The recalibrate bench, two searches in one 77 us boot at each CI corner, and its planted fault added about 300 s. The seabias spec check is bound by the ngspice time of its benches over 8 cores. The mirror bench's 93 runs take about 1100 s of it, because the calibration search of each run needs seven operating points with gmin stepping, and the DAC's own configuration needs the same stepping at each of its 64 codes. Newton's method does not follow even a 20 uV step of VDDA on the reference from a converged point, so neither a DC sweep nor a search can continue from the previous solution. Gmin steps of 100 instead of 1000 cut the trim bench by about a quarter, but on the DAC they landed 5 of 17 mismatch samples at ss_cold on a wrong operating point (a step error of 72 LSB), so the DAC and mirror benches keep steps of 1000. The trim bench keeps steps of 100 without KLU, because with KLU one sample at ss_cold (steps of 100) and one at tt (steps of 1000) failed every stepping and hung in ngspice's transient operating point. KLU slowed the logic-driven transients by a factor of more than six. Running the configurations side by side (1675 s), the DAC's configuration on six cores beside the small ones on two (1323 s against 1243 s), and the saturation and PD-pulse boots side by side within their benches all slowed the run, so none was kept. The model bench runs its independent ngspice runs two at a time, which shortens its planted fault's check.
 
 ## 3. Unit finger and current density
 
