@@ -370,7 +370,7 @@ Rows that are not met, and parts of the specification that are not built, are li
 * The mirror was sized for an output-to-output sigma of 0.75% at ss_cold, half the limit. Its 30-sample runs read 0.81% to 0.88% there.
 * The comparator's offset sigma is 0.94 to 0.96 mV (model bench, 24 instances), within 5% of its 1 mV row at ss_cold.
 * The LNA current is held only to the replica's own mismatch. Its sigma is 15.0% (density bench, 40 chains at tt), so about a quarter of parts have it within 4% and about 60% within 10% (model bench). It is reported and not judged, and its noise cost at three sigma is 0.0054 dB.
-* The wake-up's design target of 1.8 us for every output is met at every CI corner (ICAL 1.55, 1.69 and 1.41 us from the sleep state at tt, ss_cold and ff_hot, CI run on commit bfaf547, with the comparator gated after DONE) and at all 40 crossings of the range (1.73 us at worst, after a 0.3 us PD pulse at sf, 1.62 V, -40 C, R high, seabias corner crossings on commit ca1d93e). The comparator's input pair still sits on the ICAL pin (failure note 3.5).
+* The wake-up's design target of 1.8 us for every output is met at every CI corner (ICAL 1.55, 1.69 and 1.41 us from the sleep state at tt, ss_cold and ff_hot, CI run on commit 30d36bb, with the comparator gated after DONE) and at all 40 crossings of the range (1.73 us at worst, after a 0.3 us PD pulse at sf, 1.62 V, -40 C, R high, seabias corner crossings on commit ca1d93e). The comparator's input pair still sits on the ICAL pin (failure note 3.5).
 * IOUT1 to IOUT4 settle in 1.25 and 1.33 us after PD pulses of 0.15 and 0.2 us at ss_cold, over their design target of 1.2 us, although every output is within 1.71 us (section 6).
 * The active current is 250.3 uA at tt against 300 uA, but at fs and ss, 1.98 V, -40 C, R low it reads 306.5 and 303.1 uA (seabias corner crossings). The specification states it at the typical corner.
 * The power-down current depends on the transient's time step. At ff_hot it read 3.23 nA with the supply bench's steps and 1.60 nA with steps of up to 50 ns, so part of the nA figure is numerical.

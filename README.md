@@ -64,12 +64,12 @@ The rows of the specification are given below.
 |---|---|---|---|---|---|---|---|---|
 | calibrated bias at typical: worst error of IOUT1 to IOUT4 and the LNA current | at most 4 | 0.487 | 0.487 | – | – | % | extracted core, OTA and comparator schematic | met |
 | calibrated bias at every corner: worst error of IOUT1 to IOUT4 and the LNA current | at most 4 | 0.582 | 0.487 | 0.582 | 0.355 | % | extracted core, OTA and comparator schematic | met |
-| current through the precision resistor after trim, at the calibration temperature (16 samples) | -4 to 4 | 0.843 | -0.772 to 0.658 | -0.494 to 0.677 | -0.823 to 0.843 | % | extracted core, OTA and comparator schematic | met |
-| reported: the same current at the reset code, before the search (16 samples) | reported | -20.2 to 28.3 | -3.79 to 7.78 | -20.2 to -7.80 | 16.7 to 28.3 | % | extracted core, OTA and comparator schematic | reported |
+| current through the precision resistor after trim, at the calibration temperature (16 samples) | -4 to 4 | 0.939 | -0.888 to 0.632 | -0.596 to 0.512 | -0.867 to 0.939 | % | extracted core, OTA and comparator schematic | met |
+| reported: the same current at the reset code, before the search (16 samples) | reported | -16.9 to 28.7 | -1.26 to 7.88 | -16.9 to -8.30 | 18.9 to 28.7 | % | extracted core, OTA and comparator schematic | reported |
 | 1 MHz clock cycles from reset release to the latched code | at most 80 | 31 | 31 | 31 | 31 | cycles | extracted core, OTA and comparator schematic | met |
 | every output within 1% of its final value after power-down, retained code | at most 2 | 1.69 | 1.55 | 1.69 | 1.41 | us | extracted core, OTA and comparator schematic | met |
-| sigma of the output-to-output difference, fixed seeds (sigma of 30 samples) | at most 1.5 | 0.853 | 0.746 | 0.853 | 0.677 | % | extracted core, OTA and comparator schematic | met |
-| analog supply current in power-down, binding at ff_hot | at most 100 | 3.58 | 2.24 | 1.17 | 3.58 | nA | extracted core, OTA and comparator schematic | met |
+| sigma of the output-to-output difference, fixed seeds (sigma of 30 samples) | at most 1.5 | 0.826 | 0.727 | 0.826 | 0.661 | % | extracted core, OTA and comparator schematic | met |
+| analog supply current in power-down, binding at ff_hot | at most 100 | 3.45 | 2.16 | 1.16 | 3.45 | nA | extracted core, OTA and comparator schematic | met |
 | analog supply current, excluding the delivered output currents | at most 300 | 250 | 250 | – | – | uA | extracted core, OTA and comparator schematic | met |
 | gate-line loop with the replica, 10 pF and the LNA | at least 45 | 69.2 | 72.7 | 76.8 | 69.2 | deg | extracted core, OTA and comparator schematic | met |
 | 1 when the reference reaches its operating current after every ramp and wake | at least 1 | 1 | 1 | 1 | 1 |  | extracted layout | met |
@@ -101,7 +101,8 @@ The rows below are the project's own, on the blocks and the margins of the desig
 | ICAL's pin current in the last microsecond before DONE with ICALEN low, on while the search runs | 19 to 21 | 20.0 | 20.0 | – | – | uA | extracted core, OTA and comparator schematic | met |
 | ICAL's pin current after DONE with ICALEN low | at most 10 | -0.0564 | -0.128 | -0.0564 | -0.279 | nA | extracted core, OTA and comparator schematic | met |
 | raw VDDA current after DONE with ICALEN high over that with ICALEN low, ICAL's 20 uA | 18 to 22 | 19.9 | 20.0 | 19.9 | 19.9 | uA | extracted core, OTA and comparator schematic | met |
-| code after a 0.3 us PD pulse inside the MSB trial against a clean boot | at most 1 | 0 | 0 | – | – | LSB | extracted core, OTA and comparator schematic | met |
+| code after a 0.3 us PD pulse inside the MSB trial against a clean boot | at most 1 | 0 | 0 | 0 | 0 | LSB | extracted core, OTA and comparator schematic | met |
+| current through the precision resistor after a search with a 0.3 us PD pulse inside the MSB trial | -4 to 4 | -0.514 | -0.139 | -0.514 | -0.294 | % | extracted core, OTA and comparator schematic | met |
 | SAT after a normal calibration | at most 0 | 0 | 0 | 0 | 0 |  | extracted core, OTA and comparator schematic | met |
 | DONE after a calibration with the precision resistor open | at least 1 | 1 | 1 | 1 | 1 |  | extracted core, OTA and comparator schematic | met |
 | SAT after a calibration with the precision resistor open | at least 1 | 1 | 1 | 1 | 1 |  | extracted core, OTA and comparator schematic | met |
@@ -111,7 +112,7 @@ The rows below are the project's own, on the blocks and the margins of the desig
 | output after trim against a threshold 0.7 LSB above code 3, HALF on | -0.5 to 0.5 | -0.219 | -0.219 | – | – | LSB | extracted core, OTA and comparator schematic | met |
 | output after trim against a threshold 0.3 LSB above code 60, HALF on | -0.5 to 0.5 | 0.184 | 0.184 | – | – | LSB | extracted core, OTA and comparator schematic | met |
 | output after trim against a threshold 0.7 LSB above code 60, HALF on | -0.5 to 0.5 | -0.216 | -0.216 | – | – | LSB | extracted core, OTA and comparator schematic | met |
-| largest VG while PD is high, after 2 us | at most 10 | 0.00119 | 0.00119 | 0.000323 | 0.00110 | mV | extracted core, OTA and comparator schematic | met |
+| largest VG while PD is high, after 2 us | at most 10 | 0.00119 | 0.00119 | 0.000325 | 0.00110 | mV | extracted core, OTA and comparator schematic | met |
 | latch clock edges while PD is high with STROBE pulsing | at most 0 | 0 | 0 | 0 | 0 |  | extracted core, OTA and comparator schematic | met |
 | latch clock edges before PD with STROBE pulsing, so that the gating row sees a live strobe | at least 1 | 10 | 10 | 10 | 10 |  | extracted core, OTA and comparator schematic | met |
 | reference CTAT loop, probed between X and MNA's gate, whole chain in place | at least 45 | 58.3 | 59.7 | 63.5 | 58.3 | deg | extracted core, OTA and comparator schematic | met |
@@ -123,20 +124,21 @@ The rows below are the project's own, on the blocks and the margins of the desig
 | comparator input offset from a slow ramp, no mismatch | reported | 0.103 to 0.105 | 0.104 | 0.105 | 0.103 | mV | extracted reference, comparator schematic | reported |
 | least voltage across the comparator's tail with the inputs at 0.5 V | at least 0.15 | 0.223 | 0.500 | 0.223 | 0.763 | V | extracted reference, comparator schematic | met |
 | I_T into the mirror input at code 63 over I_T at code 0 | at least 2.25 | 2.30 | 2.30 | 2.30 | 2.30 |  | extracted layout | met |
-| worst of IOUT1 to IOUT4 against 20 uA at the trimmed code (16 samples) | -4 to 4 | -2.51 | -2.51 to 1.76 | -2.40 to 2.06 | -2.14 to 1.70 | % | extracted core, OTA and comparator schematic | met |
-| reported: share of samples whose LNA current is more than 4% off its target (mean of 16 samples) | reported | 0.750 to 0.812 | 0.750 | 0.750 | 0.812 |  | extracted core, OTA and comparator schematic | reported |
-| reported: share of samples whose LNA current is more than 10% off its target (mean of 16 samples) | reported | 0.312 | 0.312 | 0.312 | 0.312 |  | extracted core, OTA and comparator schematic | reported |
+| worst of IOUT1 to IOUT4 against 20 uA at the trimmed code (16 samples) | -4 to 4 | 2.70 | -1.81 to 2.15 | -2.10 to 2.70 | -1.50 to 2.36 | % | extracted core, OTA and comparator schematic | met |
+| reported: share of samples whose LNA current is more than 4% off its target (mean of 16 samples) | reported | 0.562 to 0.625 | 0.625 | 0.562 | 0.562 |  | extracted core, OTA and comparator schematic | reported |
+| reported: share of samples whose LNA current is more than 10% off its target (mean of 16 samples) | reported | 0.188 | 0.188 | 0.188 | 0.188 |  | extracted core, OTA and comparator schematic | reported |
 | least VSD above VDSAT of the mirror's lower devices at the code that the search finds | at least 0.05 | 0.0634 | 0.111 | 0.0634 | 0.165 | V | extracted core, OTA and comparator schematic | met |
 | ICAL against the mean of IOUT1 to IOUT4 at the code that the search finds, no mismatch | -0.2 to 0.2 | 0.0707 | 0.0255 | 0.0707 | 0.0118 | % | extracted core, OTA and comparator schematic | met |
-| slowest of IOUT1 to IOUT4 within 1% after the sleep state | at most 1.2 | 0.951 | 0.573 | 0.951 | 0.428 | us | extracted core, OTA and comparator schematic | met |
-| largest overshoot of IOUT1 to IOUT4 after the sleep state | at most 5 | 3.72 | 0.0332 | 3.72 | 0.0826 | % | extracted core, OTA and comparator schematic | met |
-| reported: largest overshoot of the LNA current after the sleep state | reported | 5.71 to 8.19 | 7.50 | 5.71 | 8.19 | % | extracted core, OTA and comparator schematic | reported |
-| slowest of IOUT1 to IOUT4 and the LNA current within 1% after the sleep state, ICAL's unit off as ICALEN low leaves it | at most 1.8 | 1.33 | 0.842 | 1.33 | 0.514 | us | extracted core, OTA and comparator schematic | met |
-| every output within 1% after 40 us of power-down, retained code | at most 2 | 1.71 | 1.55 | 1.71 | 1.41 | us | extracted core, OTA and comparator schematic | met |
-| slowest of IOUT1 to IOUT4 within 1% after 40 us of power-down | at most 1.2 | 0.943 | 0.573 | 0.943 | 0.399 | us | extracted core, OTA and comparator schematic | met |
-| largest overshoot of IOUT1 to IOUT4 after 40 us of power-down | at most 5 | 3.59 | 0.000791 | 3.59 | 0.00126 | % | extracted core, OTA and comparator schematic | met |
+| every output within 1% after a PD pulse of 20 ns, 0.1, 0.3 or 1 us from the calibrated state, retained code | at most 2 | 1.71 | 1.53 | 1.71 | 1.38 | us | extracted core, OTA and comparator schematic | met |
+| slowest of IOUT1 to IOUT4 within 1% after the sleep state | at most 1.2 | 0.949 | 0.566 | 0.949 | 0.425 | us | extracted core, OTA and comparator schematic | met |
+| largest overshoot of IOUT1 to IOUT4 after the sleep state | at most 5 | 3.69 | 0.0473 | 3.69 | 0.158 | % | extracted core, OTA and comparator schematic | met |
+| reported: largest overshoot of the LNA current after the sleep state | reported | 5.71 to 8.30 | 7.51 | 5.71 | 8.30 | % | extracted core, OTA and comparator schematic | reported |
+| slowest of IOUT1 to IOUT4 and the LNA current within 1% after the sleep state, ICAL's unit off as ICALEN low leaves it | at most 1.8 | 1.33 | 0.841 | 1.33 | 0.514 | us | extracted core, OTA and comparator schematic | met |
+| every output within 1% after 40 us of power-down, retained code | at most 2 | 1.70 | 1.55 | 1.70 | 1.40 | us | extracted core, OTA and comparator schematic | met |
+| slowest of IOUT1 to IOUT4 within 1% after 40 us of power-down | at most 1.2 | 0.943 | 0.570 | 0.943 | 0.386 | us | extracted core, OTA and comparator schematic | met |
+| largest overshoot of IOUT1 to IOUT4 after 40 us of power-down | at most 5 | 3.60 | 0.000803 | 3.60 | 0.000898 | % | extracted core, OTA and comparator schematic | met |
 | active current with the bench LNA twice as wide, which must not move it | reported | 250 | 250 | – | – | uA | extracted core, OTA and comparator schematic | reported |
-| power-down current with the bench LNA twice as wide, which must not move it | reported | 3.81 | – | – | 3.81 | nA | extracted core, OTA and comparator schematic | reported |
+| power-down current with the bench LNA twice as wide, which must not move it | reported | 3.48 | – | – | 3.48 | nA | extracted core, OTA and comparator schematic | reported |
 | VDDA current that the comparator and its bias copy stop drawing once DONE is high | at least 15 | 20.2 | 24.5 | 20.2 | 30.3 | uA | extracted core, OTA and comparator schematic | met |
 | reported: active current after DONE, comparator gated, excluding the delivered output currents | reported | 189 to 272 | 226 | 189 | 272 | uA | extracted core, OTA and comparator schematic | reported |
 | share of model draws with ICAL and IOUT1 to IOUT4 within 4% after trim and SAT low | at least 99 | 100.0 | 100.0 | 100.0 | 100 | % | model | met |
@@ -150,7 +152,7 @@ Each drawn block is also signed off alone on its extracted layout, with the rows
 
 | Characteristic | Limit | Worst | tt | ss_cold | ff_hot | Unit | Source | Status |
 |---|---|---|---|---|---|---|---|---|
-| seabias_dac: worst step of the 64 codes against one LSB, I_R from the reference, into the mirror input (16 samples) | -0.5 to 0.5 | -0.373 | -0.317 to 0.189 | -0.373 to 0.224 | -0.276 to 0.163 | LSB | extracted layout | met |
+| seabias_dac: worst step of the 64 codes against one LSB, I_R from the reference, into the mirror input (16 samples) | -0.5 to 0.5 | -0.273 | -0.233 to 0.230 | -0.273 to 0.273 | -0.203 to 0.198 | LSB | extracted layout | met |
 | seabias_dac: output into the mirror input at code 63 over the output at code 0 | at least 2.25 | 2.30 | 2.30 | 2.30 | 2.30 |  | extracted layout | met |
 | seabias_mirror: IOUT1 against IOUT4 on the extracted layout, sigma of 30 samples | at most 1.5 | 0.882 | 0.766 | 0.882 | 0.694 | % | extracted layout | met |
 | seabias_ref: untrimmed reference current I_R on the extracted layout, inside the trim DAC's reach | 15.2 to 31.7 | 17.8 | 20.7 | 17.8 | 24.5 | uA | extracted layout | met |
@@ -165,8 +167,8 @@ The rows below come from a configuration run at corners of its own, which are th
 | seabias_loop: gate-line loop unity-gain frequency at the calibrated code, inside the band of the loop analysis | 1.5 to 7.5 | 2.93 | 2.93 | 5.99 | MHz | extracted core, OTA and comparator schematic | met |
 | seabias_loop: gate-line loop phase margin at the midscale code that the search starts from | at least 45 | 63.4 | 63.4 | 65.6 | deg | extracted core, OTA and comparator schematic | met |
 | seabias_loop: bench LNA's own drain inside the VDSENSE range of 0.45 V to VDDA - 0.95 V, least distance to either end | at least 0 | 0.0455 | 0.0953 | 0.0455 | V | extracted core, OTA and comparator schematic | met |
-| seabias_loop: reported: least VDDA - VG over fixed-seed samples, calibrated code (16 samples) | reported | 0.168 to 0.346 | 0.168 to 0.346 | – | V | extracted core, OTA and comparator schematic | reported |
-| seabias_loop: reported: replica drain against VDSENSE over fixed-seed samples, calibrated code (16 samples) | reported | -1.58 to 4.82 | -1.58 to 4.82 | – | mV | extracted core, OTA and comparator schematic | reported |
+| seabias_loop: reported: least VDDA - VG over fixed-seed samples, calibrated code (16 samples) | reported | 0.184 to 0.349 | 0.184 to 0.349 | – | V | extracted core, OTA and comparator schematic | reported |
+| seabias_loop: reported: replica drain against VDSENSE over fixed-seed samples, calibrated code (16 samples) | reported | -0.436 to 7.02 | -0.436 to 7.02 | – | mV | extracted core, OTA and comparator schematic | reported |
 
 <!-- end of characteristics -->
 
@@ -182,7 +184,7 @@ Every bench was also run at the crossings of process, supply, temperature and pa
 
 Five planted faults are listed as [[fault]] entries, and each is caught in CI. They are a DAC unit whose drain is left off its bus in the layout (LVS of seabias_dac), the reference's start-up injector removed from schematic and layout (reference_startup), one device of the comparator's input pair at half width (calibration_yield_outputs; in a run of the model bench on a patched copy the offset reads -86.25 mV at tt, the model's code moves from 32 to 18 with the transistors', and the outputs' yield falls to 0), HALF never set by the logic (logic_bench), and the gate-line OTA's Miller capacitor at a tenth of its area (ota_unity_gain; the loop crosses unity at 8.5 to 10.9 MHz). A sixth, two sites of the DAC array exchanged so that bit 0 leaves the centre, passes LVS and every row, so tests/test_arrangement.py applies it to a copy of the layout script and checks that the arrangement check of the drawn GDS (layout/arrangement.py) refuses it.
 
-The whole CI run (`.ci/run` on a clean clone with an empty HOME and the shared folder beside it, 8 cores, commit bfaf547) took 1548 s and ended SIGNOFF PASS on all five configurations, which is over the 20 minutes that CI aims at. Of that, the spec check of signoff/seabias.toml took 880 s, its planted faults 231 s and the spec check of signoff/seabias_dac.toml 280 s. The run on commit eaf023f, before the ICALEN-low mode, took 1243 s (690 s, 125 s and 300 s). The recalibrate bench, two searches in one 77 us boot at each CI corner, and its planted fault added about 300 s. The seabias spec check is bound by the ngspice time of its benches over 8 cores. The mirror bench's 93 runs take about 1100 s of it, because the calibration search of each run needs seven operating points with gmin stepping, and the DAC's own configuration needs the same stepping at each of its 64 codes. Newton's method does not follow even a 20 uV step of VDDA on the reference from a converged point, so neither a DC sweep nor a search can continue from the previous solution. Gmin steps of 100 instead of 1000 cut the trim bench by about a quarter, but on the DAC they landed 5 of 17 mismatch samples at ss_cold on a wrong operating point (a step error of 72 LSB), so the DAC and mirror benches keep steps of 1000. The trim bench keeps steps of 100 without KLU, because with KLU one sample at ss_cold (steps of 100) and one at tt (steps of 1000) failed every stepping and hung in ngspice's transient operating point. KLU slowed the logic-driven transients by a factor of more than six. Running the configurations side by side (1675 s), the DAC's configuration on six cores beside the small ones on two (1323 s against 1243 s), and the saturation and PD-pulse boots side by side within their benches all slowed the run, so none was kept. The model bench runs its independent ngspice runs two at a time, which shortens its planted fault's check.
+The whole CI run (`.ci/run` on a clean clone with an empty HOME and the shared folder beside it, 8 cores, commit 30d36bb) took 1765 s and ended SIGNOFF PASS on all five configurations, which is over the 20 minutes that CI aims at. Of that, the spec check of signoff/seabias.toml took 1012 s, its planted faults 291 s and the spec check of signoff/seabias_dac.toml 322 s. The run on commit bfaf547 took 1548 s (880 s, 231 s and 280 s), before the wake_pulse bench at the three corners, the PD-pulse boots at ss_cold and ff_hot, and the trim decks' change from KLU to the default solver. The run on commit eaf023f, before the ICALEN-low mode, took 1243 s (690 s, 125 s and 300 s). The recalibrate bench, two searches in one 77 us boot at each CI corner, and its planted fault added about 300 s. The seabias spec check is bound by the ngspice time of its benches over 8 cores. The mirror bench's 93 runs take about 1100 s of it, because the calibration search of each run needs seven operating points with gmin stepping, and the DAC's own configuration needs the same stepping at each of its 64 codes. Newton's method does not follow even a 20 uV step of VDDA on the reference from a converged point, so neither a DC sweep nor a search can continue from the previous solution. Gmin steps of 100 instead of 1000 cut the trim bench by about a quarter, but on the DAC they landed 5 of 17 mismatch samples at ss_cold on a wrong operating point (a step error of 72 LSB), so the DAC and mirror benches keep steps of 1000. The trim bench keeps steps of 100 without KLU, because with KLU one sample at ss_cold (steps of 100) and one at tt (steps of 1000) failed every stepping and hung in ngspice's transient operating point. KLU slowed the logic-driven transients by a factor of more than six. Running the configurations side by side (1675 s), the DAC's configuration on six cores beside the small ones on two (1323 s against 1243 s), and the saturation and PD-pulse boots side by side within their benches all slowed the run, so none was kept. The model bench runs its independent ngspice runs two at a time, which shortens its planted fault's check.
 
 ## 3. Unit finger and current density
 
